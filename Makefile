@@ -6,12 +6,28 @@ RIPPLE ?= 20mV
 VCTL ?= 0.5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE := doubler pfd cp
+CORE_GDS := $(CORE:%=build/layout/%.gds)
 
-.PHONY: all sim testmode test pytest signoff pending layout model-compare clean
+.PHONY: all core sim testmode test pytest rules signoff pending layout crossings model-compare clean
 
-all: rtl
+all: rtl core
 
 include rtl/Makefile.inc
+
+# drawn core
+# Magic writes rppd without EXTBlock, so every GDS passes through rppd_extblock.py, which leaves
+# a layout without rppd as it is.
+core: $(CORE_GDS)
+
+build/layout/%.gds: layout/%.tcl layout/rppd_extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "make: layout/$*.tcl wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/rppd_extblock.py $@
 
 # The pll bench carries exactly 20 mV p-p of ripple on VDDD, so other values are refused.
 sim: all
@@ -21,10 +37,13 @@ sim: all
 testmode: all
 	signoff sim signoff/thistle_lock.toml testmode --corner $(CORNER) --at vctl_pin=$(VCTL)
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+rules: core
+	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
 
 # Each configuration is run whole; SIGNOFF OPEN (exit 0) is the verdict while rows stand pending.
 signoff: all
@@ -34,8 +53,15 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-layout:
-	@echo "make layout: the drawn core (doubler, pfd, cp) is not built yet; see signoff/pending"; exit 1
+# Each drawn block's own configuration runs DRC, LVS, extraction and its row.
+layout: core
+	@set -e; for block in $(CORE); do echo "signoff run signoff/$$block.toml"; signoff run signoff/$$block.toml; done
+	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
+	@$(PYTHON) layout/areas.py $(CORE)
+
+# The crossings of supply, temperature and passives, run once by hand, never by CI.
+crossings: all
+	signoff run signoff/crossings/crossings.toml
 
 model-compare:
 	@echo "make model-compare: the loop model is not built yet; see signoff/pending"; exit 1

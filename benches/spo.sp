@@ -32,6 +32,14 @@ ropen opensrc open 1k
 xpfd ref2x div en open up dn vddd 0 pfd
 xcp up dn en ibias ibvco vctl vdda 0 cp
 
+* wires between blocks, as in the top level
+xcw1 ref2x 0 cparasitic c=4f
+xcw2 refbuf 0 cparasitic c=8f
+xcw3 up 0 cparasitic c=5f
+xcw4 dn 0 cparasitic c=5f
+xcw5 vctl 0 cparasitic c=10f
+xcw6 ibvco 0 cparasitic c=5f
+
 * bias current and the vco's bias resistor
 ib ibias 0 10u
 xrvco ibvco 0 0 rppd w=0.5u l=57u

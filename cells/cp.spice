@@ -77,7 +77,4 @@ xen1 enb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xen0 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xdis VCTL enb VSS VSS sg13_lv_nmos w=2u l=0.5u              $ about 1.2 kOhm on, long channel for low leakage
 
-* wire loads
-xcw1 VCTL VSS cparasitic c=10f
-xcw2 IBVCO VSS cparasitic c=5f
 .ends cp

@@ -58,7 +58,4 @@ XMN9d rbd ab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP10 REFBUF rb VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u
 XMN10 REFBUF rb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* wire loads
-XC1 REF2X VSS cparasitic c=4f
-XC2 REFBUF VSS cparasitic c=8f
 .ends doubler

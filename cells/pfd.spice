@@ -26,14 +26,14 @@ xd8 dn_q dn_y VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * reset
 * Gates alone gave a 2.3:1 spread of the reset pulse over the corners. The rppd and cmim
-* delay spreads less, so it takes about a third of the pulse: 150 ps at fast, 205 ps at typ,
-* 305 ps at slow (both outputs high).
+* delay spreads less, so it takes about a third of the pulse: 159 ps at fast, 213 ps at typ,
+* 313 ps at slow (both outputs high, schematic in benches/pfd_skew.sp).
 xr1 both_n up_q VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 xr2 both_n dn_q VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 xr3 both_n up_q r1 VSS sg13_lv_nmos w=2u l=0.13u
 xr4 r1 dn_q VSS VSS sg13_lv_nmos w=2u l=0.13u
 xrr both_n both_dly VSS rppd w=0.5u l=15u                  $ about 8 kOhm
-xrc both_dly VSS cap_cmim w=1u l=1u                        $ 1.5 fF beside the gate load
+xrc both_dly VSS cap_cmim w=1.15u l=1.15u                  $ 2 fF, the smallest MIM that MIM.a and MIM.f allow
 
 * reset also while EN is low or OPEN is high
 xr9 rst both_dly VDDD VDDD sg13_lv_pmos w=2u l=0.13u
@@ -58,8 +58,4 @@ xd9 dn_o dn_q VDDD VDDD sg13_lv_pmos w=1u l=0.13u
 xd10 dn_o dn_q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xd11 DN dn_o VDDD VDDD sg13_lv_pmos w=2u l=0.13u
 xd12 DN dn_o VSS VSS sg13_lv_nmos w=1u l=0.13u
-
-* wire loads
-xcw1 UP VSS cparasitic c=5f
-xcw2 DN VSS cparasitic c=5f
 .ends pfd

@@ -12,4 +12,14 @@ xlpf VCTL VSS lpf
 xvco VCTL IBVCO CK CLKOUT VDDA VSS vco
 xtgate VCTL_PIN VCTL TG_ON VDDA VSS tgate
 
+* wires between blocks
+* The drawn blocks' extraction covers their own wiring only, so these estimates stand for the
+* runs from one block to the next.
+xcw1 REF2X VSS cparasitic c=4f
+xcw2 REFBUF VSS cparasitic c=8f
+xcw3 UP VSS cparasitic c=5f
+xcw4 DN VSS cparasitic c=5f
+xcw5 VCTL VSS cparasitic c=10f
+xcw6 IBVCO VSS cparasitic c=5f
+
 .ends thistle_lock

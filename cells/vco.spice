@@ -33,40 +33,43 @@ xmc NB X VDDA VDDA sg13_lv_pmos w=4u l=0.5u
 xmnb NB NB VSS VSS sg13_lv_nmos w=2u l=0.5u
 
 * ring
-xps1 PS1 X VDDA VDDA sg13_lv_pmos w=4u l=0.5u  ; starving source, same L as xmx so the copy tracks
+* The ring runs at 1.16 times the diode's current. The offset spreads from 0.23 to 0.44 V over the
+* crossings, mostly with rppd's corner and temperature, so the gain is set to split what is left of the
+* 87 to 172 MHz window evenly between its two ends.
+xps1 PS1 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u  ; starving source, 1.16 x xmx, same L so the copy tracks
 xpi1 R2 R1 PS1 VDDA sg13_lv_pmos w=2u l=0.13u  ; minimum L, wide enough not to limit at full current
 xni1 R2 R1 NS1 VSS sg13_lv_nmos w=1u l=0.13u  ; half the PMOS width for a centred trip point
-xns1 NS1 NB VSS VSS sg13_lv_nmos w=2u l=0.5u  ; starving sink, mirrors xmnb
+xns1 NS1 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u  ; starving sink, 1.16 x xmnb
 
-xps2 PS2 X VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+xps2 PS2 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u
 xpi2 R3 R2 PS2 VDDA sg13_lv_pmos w=2u l=0.13u
 xni2 R3 R2 NS2 VSS sg13_lv_nmos w=1u l=0.13u
-xns2 NS2 NB VSS VSS sg13_lv_nmos w=2u l=0.5u
+xns2 NS2 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
 
-xps3 PS3 X VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+xps3 PS3 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u
 xpi3 R4 R3 PS3 VDDA sg13_lv_pmos w=2u l=0.13u
 xni3 R4 R3 NS3 VSS sg13_lv_nmos w=1u l=0.13u
-xns3 NS3 NB VSS VSS sg13_lv_nmos w=2u l=0.5u
+xns3 NS3 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
 
-xps4 PS4 X VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+xps4 PS4 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u
 xpi4 R5 R4 PS4 VDDA sg13_lv_pmos w=2u l=0.13u
 xni4 R5 R4 NS4 VSS sg13_lv_nmos w=1u l=0.13u
-xns4 NS4 NB VSS VSS sg13_lv_nmos w=2u l=0.5u
+xns4 NS4 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
 
-xps5 PS5 X VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+xps5 PS5 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u
 xpi5 R6 R5 PS5 VDDA sg13_lv_pmos w=2u l=0.13u
 xni5 R6 R5 NS5 VSS sg13_lv_nmos w=1u l=0.13u
-xns5 NS5 NB VSS VSS sg13_lv_nmos w=2u l=0.5u
+xns5 NS5 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
 
-xps6 PS6 X VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+xps6 PS6 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u
 xpi6 R7 R6 PS6 VDDA sg13_lv_pmos w=2u l=0.13u
 xni6 R7 R6 NS6 VSS sg13_lv_nmos w=1u l=0.13u
-xns6 NS6 NB VSS VSS sg13_lv_nmos w=2u l=0.5u
+xns6 NS6 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
 
-xps7 PS7 X VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+xps7 PS7 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u
 xpi7 R1 R7 PS7 VDDA sg13_lv_pmos w=2u l=0.13u
 xni7 R1 R7 NS7 VSS sg13_lv_nmos w=1u l=0.13u
-xns7 NS7 NB VSS VSS sg13_lv_nmos w=2u l=0.5u
+xns7 NS7 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
 
 * R1 is held low for the operating point so the ring never starts from its metastable point.
 .ic v(R1)=0
