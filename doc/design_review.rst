@@ -23,10 +23,9 @@ in this project, or says plainly that nothing covers it yet.
      - blocks vco_high
      - The V-to-I is a degenerated pair that compares VCTL with IBVCO x rppd (about 0.3 V), so the offset
        follows the resistor, not the thresholds. Gain about 600 MHz/V at typical.
-     - vco bench at every corner (rows vco_low, vco_high). Slow and cold at VDDA 1.32 V and fast and hot
-       at VDDA 1.08 V were run once from a scratch copy with an ideal IBVCO (Crossing runs, VCO range);
-       slow and cold at VDDA 1.08 V with the pump's IBVCO is the slow corner itself. The rest of the
-       crossings stand in signoff/pending.
+     - vco bench at every corner (rows vco_low, vco_high), and at the eight corners of
+       signoff/crossings/crossings.toml against the plan's 87 and 172 MHz (make crossings, recorded in
+       Crossing runs). See also R1.
    * - DR-2
      - Lock is declared when the phase comes within 150 ps of its settled value, so the 0.5 us TIE window
        opens with 100 to 150 ps still to settle, and any undershoot adds to it. Behavioural loops gave
@@ -35,7 +34,7 @@ in this project, or says plainly that nothing covers it yet.
      - TIE is budgeted as residue at lock plus undershoot plus the deterministic parts. The final approach
        must not undershoot. The window stays where the specification puts it and TIE is never detrended.
      - pll bench at every corner prints lock_residue_ps, tie_settled_pp_ps and the 25, 31.25 and 62.5 MHz
-       parts beside tie_pp_ps.
+       parts beside tie_pp_ps, on the extracted core, and at the crossings (make crossings). See also R2.
    * - DR-3
      - Lock time jumps with cycle slips and with an undershoot that grazes the 150 ps band. A change of 5%
        in Icp or Kvco moved typical lock time by 17 to 18%, so a model a few percent off misses the 15%
@@ -60,8 +59,9 @@ in this project, or says plainly that nothing covers it yet.
      - blocks phase_offset
      - Each switch sits between its current source and its cascode, so the cascode drain at VCTL never
        swings.
-     - spo bench at 0.35, 0.55 and 0.75 V at every corner and over the 20-sample mismatch run (rows
-       phase_offset, phase_offset_mismatch).
+     - spo bench at 0.35, 0.55 and 0.75 V at every corner and over the 20-sample mismatch run, with the
+       doubler, PFD and pump extracted (rows phase_offset, phase_offset_mismatch), and at the crossings.
+       The planted fault cp_discharge_on_en (a DC path on VCTL) must fail phase_offset.
    * - DR-6
      - UPB falls and DN rises across the rail split. With VDDD at 1.08 V and VDDA at 1.32 V the VDDA
        threshold sits 0.12 V high, one edge is 14 ps late and the other 14 ps early, and the offset moves
@@ -69,8 +69,8 @@ in this project, or says plainly that nothing covers it yet.
      - risks phase_offset_mismatch
      - UP and DN both cross rising-active into identical VDDA driver chains. UPB is formed on VDDA after the
        crossing, with a matched pass-gate delay in the DN chain.
-     - spo bench, run once outside CI from a scratch copy at both rail splits at slow: 25.4 and 11.6 ps
-       worst (Crossing runs, Static phase offset at the rail splits).
+     - spo bench at both rail splits at slow and cold (corners cold_vdda_high and cold_vddd_high of
+       make crossings, recorded in Crossing runs), with the core extracted.
    * - DR-7
      - A test-mode count window of 56 to 72 means 109 to 141 MHz at whatever voltage is forced. At 0.5 V a
        good part fails at slow and at fast, a part with 105 MHz at 0.35 V passes, and a 7-bit count wraps,
@@ -91,3 +91,22 @@ in this project, or says plainly that nothing covers it yet.
        DONE to fall and then rise.
      - Built into the sequencer RTL. The logic bench that runs this sequence is not built yet
        (signoff/pending).
+   * - R1
+     - A review of the first cut ran the benches at the crossings. At ff, 85 C, VDDA 1.32 V with wcs
+       passives f(0.75 V) was 150.05 MHz and the lock voltage 0.70 V, against the plan's 172 MHz and
+       0.43 to 0.63 V. rppd sits about 18% high there (wcs and its temperature rise) and the pump's IBVCO
+       copy 3% above its typical 10.7 uA, so the VCO's offset rose by about a fifth.
+     - blocks vco_high with margin
+     - The ring's starving sources run at 1.16 times the summing diode's current, which spends the
+       remaining ratio of the 87 to 172 MHz window evenly on both ends (doc/failures/vco-offset_spread.md).
+     - vco bench at the eight corners of make crossings (Crossing runs).
+   * - R2
+     - tie_pp is the residue at the lock instant plus any undershoot. The phase relaxes on the loop's
+       slow pole (about 100 ns) and moves about 11 ps an output edge near the band, so the first edge
+       inside it carries 139 to 150 ps. At ss with bcs passives the final approach undershot by 18 ps,
+       1.3 ps under the limit.
+     - risks tie_pp
+     - The VCO gain of R1 made the final approach more damped and removed the undershoot. Two attempts
+       with a lower R1 gave a faster tail and brought the undershoot back, so R1 stays at 2.6 kOhm. The
+       135 ps aim is missed at three of the five cases run (doc/loop_settling.md).
+     - pll bench at every corner on the extracted core, and at the eight corners of make crossings.

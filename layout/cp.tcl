@@ -10,10 +10,7 @@ load cp
 
 # drawing primitives, all in um
 
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
-    paint $layer
-}
+source [file join $root layout common.tcl]
 
 proc wire_m1 {x1 y1 x2 y2} { rect m1 $x1 $y1 $x2 $y2 }
 

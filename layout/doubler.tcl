@@ -16,15 +16,7 @@ set track(rb) 2.6
 set width 40.8
 set height 10.1
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
-        [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc hwire {layer y x1 x2 {w 0.2}} {
     rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] \

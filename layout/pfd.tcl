@@ -23,15 +23,7 @@ set well {2.0 5.9}
 set edge 14.6
 set rppd_y -4.3
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
-        [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc hwire {layer y x1 x2 {w 0.2}} {
     rect $layer [expr {min($x1, $x2) - 0.145}] [expr {$y - $w / 2}] \

@@ -2,7 +2,7 @@
 
 thistle-lock is a charge-pump PLL that multiplies a 31.25 MHz reference by four to give a 125 MHz clock on
 IHP SG13G2. An XOR doubler turns every reference edge into a rising edge, so the PFD compares at 62.5 MHz
-against the VCO divided by two. The loop crosses over at about 4.7 MHz with 49 degrees of phase margin at
+against the VCO divided by two. The loop crosses over at about 6 MHz with about 44 degrees of phase margin at
 typical (hand calculation with the PFD's half-period sampling delay), which is what keeps the lock time
 near 1 us. The doubler, PFD and divider sit on the digital rail VDDD and the pump, VCO and test gate on
 the analog rail VDDA.
@@ -41,33 +41,48 @@ when TM_EN falls, so a stale result is never read. The counter saturates at 255.
 
 ## Performance
 
-Figures from a whole sign-off run of commit 0f85f48, simulated on the schematic; nothing is extracted yet.
-The README's results table holds every row with its limit.
+Figures from a whole sign-off run on the files of commit 6287fdc, with the doubler, PFD and pump
+extracted from their layouts and the other blocks on their schematics; the pll bench at fast comes from
+`signoff sim` of the same files (its run in the whole run timed out on a loaded machine). The README's
+results table holds every row with its limit, and doc/crossings.md the crossings.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Lock time from EN, filter discharged | 1117 ns | 1293 ns | 893 ns |
-| TIE p-p over the 0.5 us after lock (20 mV ripple on VDDD) | 144.0 ps | 142.4 ps | 147.9 ps |
-| TIE p-p of the settled phase (last 0.5 us) | 2.9 ps | 5.7 ps | 1.6 ps |
-| VCO at VCTL 0.35 / 0.75 V | 13.7 / 250.5 MHz | 25.0 / 216.5 MHz | 17.2 / 228.0 MHz |
-| VCO gain, lock voltage | 612 MHz/V, 0.545 V | 482 MHz/V, 0.555 V | 578 MHz/V, 0.577 V |
-| Static phase offset at 0.35 / 0.55 / 0.75 V | -6.3 / 5.0 / 14.3 ps | -4.8 / 6.6 / 19.8 ps | -6.5 / 8.5 / 18.1 ps |
-| PFD reset pulse (both outputs high) | 206 ps | 304 ps | 152 ps |
-| Test-mode count at VCTL_PIN 0.5 V (expected) | 50 (49.83) | 50 (50.03) | 42 (42.23) |
-| Power, locked, both rails | 0.229 mW | 0.180 mW | 0.304 mW |
-| Reference pin to CLKOUT delay | 2456 ps | 2475 ps | 2393 ps |
+| Lock time from EN, filter discharged | 1069 ns | 1269 ns | 925 ns |
+| TIE p-p over the 0.5 us after lock (20 mV ripple on VDDD) | 143.4 ps | 147.8 ps | 129.6 ps |
+| TIE p-p of the settled phase (last 0.5 us) | 4.4 ps | 7.5 ps | 4.4 ps |
+| VCO at VCTL 0.35 / 0.75 V | 16.4 / 298.5 MHz | 30.3 / 253.7 MHz | 20.3 / 274.3 MHz |
+| VCO gain, lock voltage | 735 MHz/V, 0.510 V | 586 MHz/V, 0.515 V | 625 MHz/V, 0.541 V |
+| Static phase offset at 0.35 / 0.55 / 0.75 V | -9.4 / 5.7 / 17.5 ps | -9.7 / 4.7 / 21.9 ps | -6.9 / 12.5 / 24.2 ps |
+| PFD reset pulse (both outputs high) | 234 ps | 354 ps | 171 ps |
+| Test-mode count at VCTL_PIN 0.5 V (expected) | 60 (60.13) | 59 (59.50) | 50 (50.38) |
+| Power, locked, both rails | 0.228 mW | 0.179 mW | 0.304 mW |
+| Reference pin to CLKOUT delay | 2530 ps | 2600 ps | 2441 ps |
 
-Over 20 mismatch samples at typical the worst static phase offset was 34.3 ps. The 10 uA bias current is
-drawn from VDDA through the pump's PMOS diode, so the power above includes it.
+Over 20 mismatch samples at typical the worst static phase offset was 48.9 ps. The 10 uA bias current is
+drawn from VDDA through the pump's PMOS diode, so the power above includes it. The PFD's reset pulse at
+slow is over the 300 ps that the plan aimed for, with the wiring of the drawn PFD adding about 40 ps.
+
+## Layout
+
+| Block | Area | Wiring | Own row (typ / slow / fast) |
+|---|---|---|---|
+| doubler | 412 um2 | 45 fF | rise and fall path skew 3.4 / 7.1 / 11.1 ps, 11.9 ps worst of 20 samples |
+| pfd | 311 um2 | 34 fF | UP and DN skew 2.5 / 5.5 / 1.0 ps |
+| cp | 3549 um2 | 113 fF | up and down mismatch 2.4 / 2.9 / 3.4 % |
+
+Figures from `make layout` on the files of commit 6287fdc, each block extracted (capacitance only).
+Every block has its substrate ties within 12.3 um of any N+ area. The pump's four 0.5 pF bias capacitors
+take most of its area.
 
 ## Blocks
 
 | Block | Design |
 |---|---|
-| doubler | Input buffer, true copy through an inverter and complement through a pass gate of the same delay, five long-channel inverters for the 1 ns pulse, and an AOI22 whose pull-up is drawn twice with the pairs swapped, so REF rise and fall see the same gate. Rise and fall paths match within 4 ps at typical and 25 ps at the corners (scratch bench) |
-| pfd | Two TSPC flip-flops with D high and a NAND reset through an rppd and cmim delay, so the reset pulse spreads less over the corners (152 to 305 ps) |
+| doubler | Input buffer, true copy through an inverter and complement through a pass gate of the same delay, five long-channel inverters for the 1 ns pulse, and an AOI22 whose pull-up is drawn twice with the pairs swapped, so REF rise and fall see the same gate. Rise and fall paths match within 3.4 ps at typical and 11.1 ps at the corners, extracted |
+| pfd | Two TSPC flip-flops with D high and a NAND reset through an rppd and cmim delay, so the reset pulse spreads less over the corners (171 to 354 ps, extracted) |
 | cp | 40 uA up and down, each switch between its source and its cascode. Both inputs cross into identical VDDA chains; UPB comes from one more inverter and DN from a pass gate of the same delay. Biases from the 10 uA bench current, with 0.5 pF of cmim on each bias gate |
 | lpf | R1 2.6 kOhm rppd in series with C1 49 pF (eight cmim units), and C2 3 pF cmim |
-| vco | Seven current-starved inverters. The ring current is I0 + I(VCTL) - I(VREF), where VREF is IBVCO through 55 kOhm of rppd and both V-to-I devices sit on 15.6 kOhm, so the thresholds cancel and the offset follows the resistors |
+| vco | Seven current-starved inverters. The ring current is I0 + I(VCTL) - I(VREF), where VREF is IBVCO through 55 kOhm of rppd and both V-to-I devices sit on 15.6 kOhm, so the thresholds cancel and the offset follows the resistors. The ring runs at 1.16 times the summing current |
 | div2 | TSPC toggle flip-flop behind two VDDD inverters that restore the clock swing across the rail split |
 | tgate | T-switch of two transmission gates with the middle node held at VDDA/2 while off (under 0.6 nA of leakage at fast) |

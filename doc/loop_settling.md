@@ -36,8 +36,12 @@ made the final approach more damped. Attempts 2 and 3 gave the tail its speed ba
 through the settled value at ss_bcs and hot_low, which is worse than the slow tail. Lock time in attempt
 1 ran from 765 ns (ss_bcs) to 1469 ns (ff_wcs).
 
-We kept attempt 1 and R1 at 2.6 kOhm. The 135 ps aim is missed at typ, hot_low and cold_vdda_high. Only
-the specification's 150 ps gates, and attempt 1 meets it with 8 ps to spare at the worst case run. Its
-figures on the extracted core are in the README and in doc/crossings.md. A faster slow pole without
+We kept attempt 1 and R1 at 2.6 kOhm. In the runs above the 135 ps aim is missed at typ, hot_low and
+cold_vdda_high. On the extracted core the drawn doubler's extra delay moved every edge, so the first
+in-band edge fell elsewhere: the sign-off corners give 143.4, 147.8 and 129.6 ps at typ, slow and fast
+(README), and the crossings 128.0 to 144.2 ps (doc/crossings.md). The aim is missed at every case but
+fast and ff_cold_bcs. Only the specification's 150 ps gates, and slow meets it with 2.2 ps to spare,
+because its first in-band edge fell at 149.4 ps. That margin comes from where an edge lands, not from
+the loop, so it can move either way with any change to the core. A faster slow pole without
 undershoot would need a different filter order or a frequency-acquisition aid, and that is an
 architecture change with its own review.
