@@ -31,7 +31,7 @@ Source column says which: "extracted core" means the core extracted and the rest
 Figures for the project's rows come from a whole `signoff run signoff/thistle_lock.toml` on the files
 of commit 6287fdc, except the pll bench at fast, which ran out of its time-out there (three whole runs
 shared the machine) and was run again alone with `signoff sim signoff/thistle_lock.toml pll --corner
-fast` (9.8 minutes on one thread). The block rows come from `make layout` on the same files. Corners:
+fast` (9.8 minutes on one thread). The block rows come from `make layout` on the files of commit f15edf0, whose layout scripts draw the same GDS. Corners:
 typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |

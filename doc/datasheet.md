@@ -71,7 +71,7 @@ slow is over the 300 ps that the plan aimed for, with the wiring of the drawn PF
 | pfd | 311 um2 | 34 fF | UP and DN skew 2.5 / 5.5 / 1.0 ps |
 | cp | 3549 um2 | 113 fF | up and down mismatch 2.4 / 2.9 / 3.4 % |
 
-Figures from `make layout` on the files of commit 6287fdc, each block extracted (capacitance only).
+Figures from `make layout` on the files of commit f15edf0, each block extracted (capacitance only).
 Every block has its substrate ties within 12.3 um of any N+ area. The pump's four 0.5 pF bias capacitors
 take most of its area.
 
