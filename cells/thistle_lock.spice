@@ -1,4 +1,4 @@
-* thistle-lock top level: leaf blocks wired, nothing else
+* thistle-lock top level: leaf blocks wired, with estimates of the wires between them
 .subckt thistle_lock REF EN OPEN TG_ON VCTL_PIN IBIAS REFBUF DIV CLKOUT VDDD VDDA VSS
 
 * digital rail

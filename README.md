@@ -28,10 +28,11 @@ layouts, capacitance only. The other blocks (filter, VCO, divider, test gate) ar
 schematics with estimated wire loads, and so are the wires between blocks (cells/thistle_lock.spice). The
 Source column says which: "extracted core" means the core extracted and the rest on the schematic.
 
-Figures for the project's rows come from a whole `signoff run signoff/thistle_lock.toml` on the files
-of commit 6287fdc, except the pll bench at fast, which ran out of its time-out there (three whole runs
-shared the machine) and was run again alone with `signoff sim signoff/thistle_lock.toml pll --corner
-fast` (9.8 minutes on one thread). The block rows come from `make layout` on the files of commit f15edf0, whose layout scripts draw the same GDS. Corners:
+Figures for the project's rows come from `bash .ci/run` in a fresh clone of commit de094ee with an empty
+HOME and nothing beside the clone (exit 0 in 18.7 minutes on 8 cores, SIGNOFF OPEN on the pending items
+only, each pll and testmode corner 9 to 10 minutes on one thread). An earlier whole run of commit 6287fdc
+gave the same figures at typ and slow. The block rows come from the same CI run and from `make layout`
+on commit f15edf0, which gave the same figures. Corners:
 typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |

@@ -41,9 +41,8 @@ when TM_EN falls, so a stale result is never read. The counter saturates at 255.
 
 ## Performance
 
-Figures from a whole sign-off run on the files of commit 6287fdc, with the doubler, PFD and pump
-extracted from their layouts and the other blocks on their schematics; the pll bench at fast comes from
-`signoff sim` of the same files (its run in the whole run timed out on a loaded machine). The README's
+Figures from the whole sign-off run that `bash .ci/run` made in a fresh clone of commit de094ee, with
+the doubler, PFD and pump extracted from their layouts and the other blocks on their schematics. The README's
 results table holds every row with its limit, and doc/crossings.md the crossings.
 
 | Figure | typ | slow | fast |
