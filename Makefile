@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 CORE := doubler pfd cp
 CORE_GDS := $(CORE:%=build/layout/%.gds)
 
-.PHONY: all core sim testmode test pytest rules signoff pending layout crossings model-compare clean
+.PHONY: all core sim testmode test pytest rules signoff pending layout crossings model-compare mode-change clean
 
 all: rtl core
 
@@ -63,8 +63,15 @@ layout: core
 crossings: all
 	signoff run signoff/crossings/crossings.toml
 
-model-compare:
-	@echo "make model-compare: the loop model is not built yet; see signoff/pending"; exit 1
+# The model bench and the pll bench at one corner, side by side, then both lock times.
+model-compare: all
+	signoff sim signoff/thistle_lock.toml model --corner $(CORNER) --out build/compare/model
+	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER) --out build/compare/pll
+	@$(PYTHON) -m measure.model_compare build/compare/model build/compare/pll $(CORNER)
+
+# The whole circuit through a test-mode measurement and back, run once by hand, never by CI.
+mode-change: all
+	signoff run signoff/runs/mode_change.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,51 @@
+// Loop model of thistle-lock: doubler, PFD, pump, filter, VCO and divider, wired as the top level
+`timescale 1ns/1fs
+
+module thistle_loop #(
+    parameter real   T_RISE_NS  = 0.3,
+    parameter real   T_FALL_NS  = 0.3,
+    parameter real   WIDTH_NS   = 1.0,
+    parameter real   T_CQ_NS    = 0.1,
+    parameter real   T_RST_NS   = 0.25,
+    parameter real   T_DIV_NS   = 0.1,
+    parameter real   R1         = 2.6e3,
+    parameter real   C1         = 49e-12,
+    parameter real   C2         = 3e-12,
+    parameter real   TAU_VCO_NS = 1.0,
+    parameter real   ICP_SCALE  = 1.0,
+    parameter real   KVCO_SCALE = 1.0,
+    parameter bit    DOUBLED    = 1'b1
+) (
+    input  logic ref_in,
+    input  logic en,
+    output logic clkout,
+    output real  vctl
+);
+
+    logic ref2x, compare, div, div4, feedback, up, dn;
+    real  current, kick_charge;
+    int   kicks;
+
+    doubler #(.T_RISE_NS(T_RISE_NS), .T_FALL_NS(T_FALL_NS), .WIDTH_NS(WIDTH_NS))
+        u_doubler (.ref_in(ref_in), .ref2x(ref2x));
+
+    // Without the doubler the PFD sees REF itself and the divider is four.
+    assign compare  = DOUBLED ? ref2x : ref_in;
+    assign feedback = DOUBLED ? div : div4;
+
+    pfd #(.T_CQ_NS(T_CQ_NS), .T_RST_NS(T_RST_NS))
+        u_pfd (.ref2x(compare), .div(feedback), .en(en), .up(up), .dn(dn));
+
+    cp #(.SCALE(ICP_SCALE))
+        u_cp (.up(up), .dn(dn), .vctl(vctl), .current(current), .kick_charge(kick_charge), .kicks(kicks));
+
+    lpf #(.R1(R1), .C1(C1), .C2(C2))
+        u_lpf (.current(current), .kick_charge(kick_charge), .kicks(kicks), .vctl(vctl));
+
+    vco #(.TAU_NS(TAU_VCO_NS), .GAIN(KVCO_SCALE))
+        u_vco (.vctl(vctl), .ck(clkout));
+
+    div2 #(.T_CQ_NS(T_DIV_NS)) u_div (.ck(clkout), .div(div));
+    div2 #(.T_CQ_NS(T_DIV_NS)) u_div4 (.ck(div), .div(div4));
+
+endmodule

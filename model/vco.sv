@@ -1,0 +1,107 @@
+// VCO: phase integrator on the ring's f(VCTL) table, behind the V-to-I's first-order response
+`timescale 1ns/1fs
+
+module vco #(
+    parameter string TABLE    = "",
+    parameter real   STEP_NS  = 0.01,
+    parameter real   TAU_NS   = 1.0,
+    parameter real   GAIN     = 1.0,
+    parameter real   PIVOT_HZ = 125.0e6
+) (
+    input  real  vctl,
+    output logic ck
+);
+
+    localparam int MAX_POINTS = 64;
+
+    real volts [0:MAX_POINTS-1];
+    real hertz [0:MAX_POINTS-1];
+    int  points;
+
+    real v_in;
+    real phase;
+    real frequency;
+
+    // f(VCTL) table
+    // One point a line, "volts hertz", in rising volts. Outside the table the end values hold.
+    task automatic load_table;
+        int file, status;
+        string path;
+        real v, f;
+        if (!$value$plusargs("vco_table=%s", path))
+            path = TABLE;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("vco: cannot open table '%s'", path);
+            $fatal(1);
+        end
+        points = 0;
+        while (!$feof(file)) begin
+            status = $fscanf(file, "%f %f\n", v, f);
+            if (status == 2) begin
+                if (points == MAX_POINTS) begin
+                    $display("vco: more than %0d points in '%s'", MAX_POINTS, path);
+                    $fatal(1);
+                end
+                if (points > 0 && v <= volts[points-1]) begin
+                    $display("vco: volts not rising at line %0d of '%s'", points + 1, path);
+                    $fatal(1);
+                end
+                volts[points] = v;
+                hertz[points] = f;
+                points = points + 1;
+            end else if (status != -1) begin
+                $display("vco: unreadable line %0d in '%s'", points + 1, path);
+                $fatal(1);
+            end
+        end
+        $fclose(file);
+        if (points < 2) begin
+            $display("vco: fewer than two points in '%s'", path);
+            $fatal(1);
+        end
+    endtask
+
+    // GAIN scales the slope about PIVOT_HZ, so a gain sweep keeps the lock voltage.
+    function automatic real f_of(input real v);
+        int i;
+        real f;
+        if (v <= volts[0])
+            f = hertz[0];
+        else if (v >= volts[points-1])
+            f = hertz[points-1];
+        else begin
+            i = 0;
+            while (volts[i+1] < v)
+                i = i + 1;
+            f = hertz[i] + (hertz[i+1] - hertz[i]) * (v - volts[i]) / (volts[i+1] - volts[i]);
+        end
+        if (hertz[0] < PIVOT_HZ && hertz[points-1] > PIVOT_HZ)
+            f = PIVOT_HZ + GAIN * (f - PIVOT_HZ);
+        else
+            f = GAIN * f;
+        return f > 0.0 ? f : 0.0;
+    endfunction
+
+    initial begin
+        load_table();
+        ck    = 1'b0;
+        v_in  = vctl;
+        phase = 0.0;
+    end
+
+    // Phase integration
+    // Each step adds f x STEP to the phase, and ck toggles at the interpolated instant of every
+    // half cycle, so edge times do not snap to the step.
+    always begin
+        #(STEP_NS);
+        v_in      = v_in + (vctl - v_in) * (1.0 - $exp(-STEP_NS / TAU_NS));
+        frequency = f_of(v_in);
+        if (phase + frequency * STEP_NS * 1.0e-9 >= 0.5) begin
+            ck    <= #((0.5 - phase) / (frequency * 1.0e-9)) ~ck;
+            phase = phase + frequency * STEP_NS * 1.0e-9 - 0.5;
+        end else
+            phase = phase + frequency * STEP_NS * 1.0e-9;
+    end
+
+endmodule
