@@ -1,3 +1,4 @@
 # Global routing layers
+# Global routing keeps 30% of each layer free, which leaves the detailed router room on the denser tracks.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,5 +1,6 @@
-# Routing tracks on the cells' grid
-# The platform's alternating pitches miss the 0.48 x 0.42 grid of the cell pins, which slows routing.
+# Routing tracks on the cell grid
+# The platform's tracks miss the 0.48 um site and the 3.78 um row, which makes pin access slow. We put
+# Metal1 to Metal5 on a 0.48 um by 0.42 um grid instead.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

@@ -4,15 +4,20 @@ read_db $::env(STA_ODB)
 read_sdc $::env(STA_SDC)
 read_spef $::env(STA_SPEF)
 set_propagated_clock [all_clocks]
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
 
-# Constraints and paths
-# Every endpoint must be constrained, or the slacks below leave paths out.
+# Constraints
+# An unconstrained endpoint would drop out of the slacks below, so it stops the run.
 if {![check_setup -verbose]} {
   puts stderr "check_setup is not clean at $::env(STA_CORNER)"
   exit 1
 }
+
+# Reports
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # Worst slacks
 # A corner with no path of one kind fails instead of printing a slack.

@@ -2,7 +2,8 @@
 current_design tm_seq
 
 # Clocks
-# clk_div is timed at 3.0 ns, the VCO's highest divided rate (253 MHz at the fast corner) with 30% margin.
+# clk_div is timed at 3.0 ns: the VCO divided by two reaches 253 MHz at the fast corner with VCTL at the
+# analog rail, and 333 MHz leaves about 30% margin over that.
 create_clock -name clk_div -period 3.0 [get_ports clk_div]
 create_clock -name clk_ref -period 32.0 [get_ports clk_ref]
 
@@ -20,17 +21,18 @@ set_output_delay -clock clk_ref -max 8.0 [all_outputs]
 set_output_delay -clock clk_ref -min 0.0 [all_outputs]
 
 # Asynchronous inputs
-# rst_n, tm_en and tm_hi reach only two-flop synchronisers. The input delay on clk_ref just gives
-# them an arrival, and the exceptions replace its timing: no hold or removal check, and a bound of
-# one clk_div period to the first stage.
+# rst_n, tm_en and tm_hi land only on two-flop synchronisers. OpenSTA times no path from an input
+# without a delay, so they get one on clk_ref, and the exceptions then replace that timing: a bound of
+# one clk_div period to the first stage, and no hold or removal check.
 set asynchronous [get_ports {rst_n tm_en tm_hi}]
 set_input_delay -clock clk_ref 0.0 $asynchronous
 set_max_delay 3.0 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
 # Clock domain crossings
-# The two clocks are asynchronous and meet only in two-flop synchronisers and the frozen count.
-# Hold is not checked across them, and each crossing is held to one clk_div period without latency.
+# The clocks are asynchronous and meet only in two-flop synchronisers and in the count, which is read
+# once frozen. We bound each crossing to one clk_div period without latency instead of cutting it, and
+# check no hold across.
 set_max_delay 3.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_div]
 set_max_delay 3.0 -ignore_clock_latency -from [get_clocks clk_div] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_div]
