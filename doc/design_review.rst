@@ -42,16 +42,18 @@ in this project, or says plainly that nothing covers it yet.
      - risks model agreement
      - Loop values chosen so that typical lock time sits on a plateau. Model parameters come from block
        benches at the PLL's own loads.
-     - pll bench at typical gives the lock time, but one run cannot show a plateau. The model bench with
-       its +-5% sweep, which would, is not built yet and stands in signoff/pending.
+     - model bench at every corner (rows model_lock_time, model_lock_time_corners and the goal
+       model_lock_error_pct against the pll bench): it prints the lock time with Icp and Kvco each moved
+       by 5% either way, and the spread of the five (lock_spread_pct). Its parameters come from block
+       simulations at the PLL's loads with the core extracted.
    * - DR-4
      - The slew estimate used the full pump current up to lock. Once the VCO runs, the average pump output
        is about Icp x (1 - f_div / 2 f_ref) plus cycle slips, which gave 0.79 to 0.98 us at typical and
        1.2 to 1.3 us at slow.
      - degrades the 1 us stretch
      - Lock budget of 1.1 us at typical and 1.6 us at slow, computed with the real average current.
-     - pll bench lock_ns at every corner. The model's split into acquisition and settling is not built
-       yet (signoff/pending).
+     - pll bench lock_ns at every corner, and the model bench, which prints the lock time split into
+       acquisition (first 4-cycle frequency within 1%) and settling.
    * - DR-5
      - With the pump switches at the output, the node behind an open switch sits at a rail and dumps
        C x (VDDA - VCTL) into VCTL at every reset pulse, 400 to 600 ps of offset at fast, changing by
@@ -78,8 +80,9 @@ in this project, or says plainly that nothing covers it yet.
      - degrades the test
      - The tester forces 0.35 V and then 0.75 V and names which on TM_HI. PASS needs a count of at most 51
        at 0.35 V and at least 77 at 0.75 V. The counter has 8 bits and saturates.
-     - testmode bench at 0.5 V (row testmode_count). The logic bench that checks both limits, saturation
-       and counts either side of each limit is not built yet (signoff/pending).
+     - testmode bench at 0.5 V (row testmode_count), and the logic bench (tb/tm_seq_tb.sv, row
+       logic_bench): counts of 51 and 52 with TM_HI low, 76 and 77 with TM_HI high, saturation at 255
+       and no DIV edges. The planted fault tm_seq_pass_limit (77 read as failing) must fail logic_bench.
    * - DR-8
      - The plan did not say what starts the second test-mode measurement or when DONE and PASS clear. A
        tester that moves from 0.35 V to 0.75 V and polls DONE could read the first run's DONE and PASS at
@@ -89,8 +92,9 @@ in this project, or says plainly that nothing covers it yet.
      - Every rise of TM_EN starts one measurement, latches TM_HI and clears DONE, PASS and COUNT. DONE and
        PASS also clear when TM_EN falls. The tester pulses TM_EN between the two voltages and waits for
        DONE to fall and then rise.
-     - Built into the sequencer RTL. The logic bench that runs this sequence is not built yet
-       (signoff/pending).
+     - logic bench (row logic_bench): two measurements with TM_EN pulsed between them, TM_EN falling in
+       the settle time and in the count window, TM_HI changed while counting. The mode-change run
+       (make mode-change) takes the whole circuit through one measurement and back.
    * - R1
      - A review of the first cut ran the benches at the crossings. At ff, 85 C, VDDA 1.32 V with wcs
        passives f(0.75 V) was 150.05 MHz and the lock voltage 0.70 V, against the plan's 172 MHz and
@@ -110,3 +114,13 @@ in this project, or says plainly that nothing covers it yet.
        with a lower R1 gave a faster tail and brought the undershoot back, so R1 stays at 2.6 kOhm. The
        135 ps aim is missed at three of the five cases run (doc/loop_settling.md).
      - pll bench at every corner on the extracted core, and at the eight corners of make crossings.
+   * - R3
+     - The loop model run without the doubler (PFD on REF, divider of four, same pump and filter) locks
+       in 1010 ns at typ against 1042 ns with it, and in 1225 against 1242 ns at slow. The doubled loop
+       settles faster once in the 1% band, but the slew of VCTL from a discharged filter, which the
+       doubler does not change, sets most of the lock time.
+     - no row; questions the lock-time benefit of the doubler with this filter
+     - None in this version. Turning the wider loop into lock time needs a filter or pump sized for it,
+       or an acquisition aid, which is an architecture change and needs its own review.
+     - model bench at every corner (lock_no_doubler_ns and acquisition_no_doubler_ns beside lock_ns and
+       acquisition_ns). Not repeated on transistors.

@@ -31,7 +31,10 @@ def main(folders):
         corner = folder.name
         vco = np.loadtxt(folder / "vco.table", ndmin=2)
         vco_axis.plot(vco[:, 0], vco[:, 1] / 1e6, marker="o", markersize=3, label=corner)
+        # Below 0.2 V the down source leaves saturation, and its offset of several hundred ps would
+        # hide the working range, so the plot starts there.
         pump = np.loadtxt(folder / "pump.table", ndmin=2)
+        pump = pump[pump[:, 0] >= 0.2]
         spo_axis.plot(pump[:, 0], offset_ps(*pump.T), marker="o", markersize=3, label=corner)
 
     vco_axis.axvspan(0.35, 0.75, color="0.93")

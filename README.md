@@ -28,12 +28,11 @@ layouts, capacitance only. The other blocks (filter, VCO, divider, test gate) ar
 schematics with estimated wire loads, and so are the wires between blocks (cells/thistle_lock.spice). The
 Source column says which: "extracted core" means the core extracted and the rest on the schematic.
 
-Figures for the project's rows come from `bash .ci/run` in a fresh clone of commit de094ee with an empty
-HOME and nothing beside the clone (exit 0 in 18.7 minutes on 8 cores, SIGNOFF OPEN on the pending items
-only, each pll and testmode corner 9 to 10 minutes on one thread). An earlier whole run of commit 6287fdc
-gave the same figures at typ and slow. The block rows come from the same CI run and from `make layout`
-on commit f15edf0, which gave the same figures. Corners:
-typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
+The figures of the project's configuration come from `signoff run signoff/thistle_lock.toml` on the files
+of commit ccaef50 (8 cores, 20 minutes with its three planted faults), which ended in SIGNOFF PASS. The
+block rows come from `make layout` on commit f15edf0 and from the CI run of commit de094ee, which gave
+the same figures. Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs
+passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -46,37 +45,55 @@ typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V,
 | Static phase offset, 20 mismatch samples at typ (phase_offset_mismatch) | at most 150 ps | 48.9 ps worst | | | extracted core | met |
 | Test-mode count error at VCTL_PIN 0.5 V (testmode_count) | at most 1 count | 0.13 (60 counts) | 0.50 (59) | 0.38 (50) | extracted core, sequencer by d_cosim | met |
 | Power, locked (power) | at most 0.8 mW | 0.228 mW | | | extracted core | met |
+| Model lock time (model_lock_time) | reported | 1042 ns | | | model, parameters from the extracted core | measured |
+| Model against transistors at typ (goal model_lock_error_pct) | at most 15% | 2.47% | | | model and extracted core | met |
+| Model lock time at every corner (model_lock_time_corners, own row) | at most 2000 ns | 1042 ns | 1242 ns | 882 ns | model | met |
+| Model pump table, up against down, 0.35 to 0.75 V (model_pump_match, own row) | at most 10% | 3.0% | 7.0% | 3.5% | model bench's block simulation, extracted core | met |
+| Sequencer bench failures (logic_bench) | 0 | 0 of 294 checks | | | Icarus, RTL and model | met |
+| Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus, RTL | met |
+| Routing and antenna violations (flow_violations) | 0 | 0 | | | stock OpenROAD flow | met |
+| Setup and hold slack, slow Liberty, 5% derate (setup_slack_slow, hold_slack_slow) | at least 0 ns | 1.326 / 0.268 ns | | | OpenSTA, routed | met |
+| Setup and hold slack, fast Liberty, 5% derate (setup_slack_fast, hold_slack_fast) | at least 0 ns | 2.314 / 0.114 ns | | | OpenSTA, routed | met |
 | Lock time at typical (lock_time_1us, stretch) | at most 1000 ns | 1069 ns | | | extracted core | missed, gates nothing |
 | TIE (tie_pp_75ps, stretch) | at most 75 ps | 143.4 ps | 147.8 ps | 129.6 ps | extracted core | missed, gates nothing |
-| Reference pin to output delay (reported) | | 2530 ps | 2600 ps | 2441 ps | extracted core | reported |
+| Reference pin to output delay (ref_to_out, reported) | | 2530 ps | 2600 ps | 2441 ps | extracted core | reported |
+| Drawn area: doubler, PFD, charge pump (area_doubler, area_pfd, area_cp, reported) | | 412 / 311 / 3549 um2 | | | layout | reported |
 | Doubler rise and fall path skew (signoff/doubler.toml) | at most 40 ps | 3.4 ps | 7.1 ps | 11.1 ps | extraction | met |
 | The same over 20 mismatch samples at typ | at most 40 ps | 11.9 ps worst | | | extraction | met |
 | PFD UP and DN skew, coincident inputs (signoff/pfd.toml) | at most 20 ps | 2.5 ps | 5.5 ps | 1.0 ps | extraction | met |
 | Pump up and down current mismatch, VCTL 0.35 to 0.75 V (signoff/cp.toml) | at most 10% | 2.4% | 2.9% | 3.4% | extraction | met |
-| Drawn area: doubler, PFD, charge pump (reported) | | 412 / 311 / 3549 um2 | | | layout | reported |
-| Model lock time and its agreement, logic bench, reset test, flow | | | | | | not built, in signoff/pending |
 
-The three block configurations each end in SIGNOFF PASS (zero DRC errors with the kit's KLayout deck,
-LVS match, their row met). The limits of the block rows come from the plan's budgets: 20 ps of doubler
-skew at typical and 40 ps at the corners, a third of the 60 ps static-offset budget for the PFD's path
-skew, and 10% of pump mismatch, which at a 300 ps reset pulse is 30 ps of offset.
+The planted faults are all caught: a filter-discharge switch gated by EN fails phase_offset, one of the
+pump's four up-source units left out fails model_pump_match (31.5% at typ), 77 counts read as failing at
+TM_HI high fails logic_bench, and a dropped via in the doubler fails the doubler's LVS. signoff/pending
+holds nothing.
+
+The project's own rows come with the model bench. The specification holds the model to the transistors
+at typical only, and model_lock_time_corners shows that its parameters follow the slow and fast corners
+too. model_pump_match holds the pump table that the model uses to the 10% that the pump's own
+configuration allows. It is 7.0% at slow, where VDDA at 1.08 V leaves the up source little headroom at
+0.75 V.
+
+The loop model also runs the same loop without the doubler (PFD on REF, divider of four, same filter).
+It locks in 1010 ns at typ against 1042 ns with the doubler: the doubled loop settles faster once near
+lock, but the slew of VCTL from a discharged filter sets most of the lock time. This is entered as R3 in
+doc/design_review.rst, and it was not repeated on transistors.
 
 TIE is settling residue. The TIE window opens at the lock instant, when the phase has just come within
 150 ps of its settled value, and the phase then relaxes on a tail of about 100 ns that moves it 11 ps an
 output edge. So tie_pp lands a little under 150 ps, wherever the first in-band edge happens to fall: from
-129.6 ps at fast to 147.8 ps at slow, where that edge fell at 149.4 ps. Three attempts at a faster tail are recorded in
-doc/loop_settling.md, and the two that sped it up brought undershoot, which is worse. The deterministic
-parts of the settled phase stay small: 0.8 to 2.6 ps at 25 MHz (ripple), 0.9 to 3.1 ps at 31.25 MHz
-(doubled-edge spacing) and under 0.9 ps at 62.5 MHz (reference feedthrough).
+129.6 ps at fast to 147.8 ps at slow, where that edge fell at 149.4 ps. Three attempts at a faster tail
+are recorded in doc/loop_settling.md, and the two that sped it up brought undershoot, which is worse.
 
 The crossings (supplies split and at their ends, hot and cold, passives against transistors) are run by
 `make crossings` and recorded in doc/crossings.md: every row there was met, with the VCO range at least
-5% inside the plan's 87 and 172 MHz.
+5% inside the plan's 87 and 172 MHz. doc/datasheet.md has the electrical table over the corners and
+crossings, the loop model's comparison and sweeps, the mode-change run and the plots.
 
-![Locking at the typical corner](doc/lock_typ.png)
+![Locking at the typical corner, transistors and loop model](doc/lock_typ.png)
 
-The lock plot comes from the first cut's typical pll run (schematic, commit 0f85f48), drawn by
-doc/plot_lock.py, and has not been redrawn for the extracted core.
+The lock plot is the pll bench at typ of the run above, with the loop model's phase error drawn over
+it (doc/plot_lock.py).
 
 ![The drawn core: doubler, PFD and charge pump](doc/layout_core.png)
 
@@ -92,17 +109,19 @@ The commands below build what they need from source on a fresh machine.
 | `make test` | The measurement code's and the rules script's pytest suite, the rules script on the drawn core, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make layout` | Draws the core in Magic, runs signoff on each block's configuration (DRC, LVS with netgen, extraction, its row), the rules script, and prints the areas |
 | `make crossings` | Each block's shortest bench at the crossings, outside CI (about 25 minutes on 8 cores) |
+| `make model-compare` | The model bench and the pll bench at one corner (CORNER=typ by default), then both lock times with their sources and the difference in percent |
+| `make mode-change` | The whole circuit at typ through a test-mode measurement at 0.75 V and the relock, outside CI (about 22 minutes on one thread) |
 
 `make sim CORNER=slow RIPPLE=20mV` runs the same case at the slow corner, and `make testmode VCTL=0.5
-[CORNER=typ]` opens the loop, forces VCTL from the tester pin and reports the VCO count. `make
-model-compare` is not built yet and says so.
+[CORNER=typ]` opens the loop, forces VCTL from the tester pin and reports the VCO count.
 
 The project needs `signoff`, the sign-off command installed on the machine, along with ngspice 45 (with
 XSPICE d_cosim and the ivlng library), Icarus Verilog, Magic, Netgen, KLayout (and its Python module in
-`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
-is signed off. While rows stand in signoff/pending the verdict of the project's configuration is SIGNOFF
-OPEN. CI (`.ci/run`) checks for these tools, installs the Python packages it needs, draws the core, builds
-everything and runs `make test`.
+`$PYTHON_EXE`), Yosys and OpenROAD, OpenROAD-flow-scripts with the ihp-sg13g2 platform under
+`$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
+is signed off. A row standing in signoff/pending would make the verdict SIGNOFF OPEN. CI (`.ci/run`)
+checks for these tools, installs the Python packages it needs, draws the core, builds everything and runs
+`make test`. The plot scripts in doc/ also need matplotlib, which CI does not install.
 
 ## Layout of the repository
 
@@ -110,9 +129,12 @@ everything and runs `make test`.
 |---|---|
 | cells/ | One SPICE subcircuit a block, and thistle_lock.spice, which wires them |
 | rtl/ | The test sequencer (tm_seq.sv) and its build for d_cosim |
-| benches/ | ngspice decks: pll, vco, spo, testmode, tgate, and the drawn blocks' own benches |
-| measure/ | Python that turns the benches' raw files into lock time, phase error, TIE and counts |
+| model/ | The real-number SystemVerilog loop model, one module a block, and its lock testbench |
+| tb/ | The sequencer's self-checking bench and reset test, and their runner |
+| flow/ | The stock OpenROAD flow and OpenSTA run on the sequencer |
+| benches/ | ngspice decks: pll, vco, spo, testmode, tgate, mode_change, and the drawn blocks' own benches |
+| measure/ | Python that turns the benches' raw files into lock time, phase error, TIE and counts, and the model bench, which simulates the blocks, writes the model's parameters and runs it |
 | tests/ | pytest suite of the measurement code and the rules script (cases/ writes their inputs), and the planted faults (faults/) |
 | layout/ | Magic scripts of the drawn core, the EXTBlock step for rppd, and rules.py (LU.b and the wide-line spacing rules) |
-| signoff/ | The sign-off configurations (the project's, one for each drawn block, and crossings/), the locked limits and the pending list |
+| signoff/ | The sign-off configurations (the project's, one for each drawn block, crossings/ and runs/ for the runs outside CI), the locked limits and the pending list |
 | doc/ | Design review, datasheet and notes on design failures met |
