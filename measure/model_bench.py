@@ -224,8 +224,7 @@ class Bench:
         base, first = self.align()
         segments = [(level, skew) for index, level in enumerate(PUMP_LEVELS)
                     for skew in (PUMP_SKEWS if index % 2 == 0 else PUMP_SKEWS[::-1])]
-        # A new VCTL level gets more comparisons to settle, because the pump's bias nodes recover
-        # from the step for a few tens of nanoseconds.
+        # A new VCTL level gets more comparisons to settle after its step than a new skew does.
         starts, measured, comparison = [], [], START_COMPARISONS
         for position, (level, skew) in enumerate(segments):
             settle = LEVEL_SETTLE_COMPARISONS if position % len(PUMP_SKEWS) == 0 else SETTLE_COMPARISONS

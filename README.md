@@ -29,9 +29,11 @@ schematics with estimated wire loads, and so are the wires between blocks (cells
 Source column says which: "extracted core" means the core extracted and the rest on the schematic.
 
 The figures of the project's configuration come from `signoff run signoff/thistle_lock.toml` on the files
-of commit ccaef50 (8 cores, 20 minutes with its three planted faults), which ended in SIGNOFF PASS. The
-block rows come from `make layout` on commit f15edf0 and from the CI run of commit de094ee, which gave
-the same figures. Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs
+of commit ccaef50 (8 cores, 20 minutes with its three planted faults), which ended in SIGNOFF PASS.
+`bash .ci/run` in a fresh clone of commit fe79b5e, with an empty HOME and nothing beside the clone, then
+passed in 22.9 minutes on 8 cores with the same figures: the four configurations in signoff/ each ended
+in SIGNOFF PASS, 111 pytest tests passed and the rules script found no violation. The
+block rows come from that CI run, and `make layout` on commit f15edf0 gave the same figures. Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs
 passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |
@@ -109,7 +111,7 @@ The commands below build what they need from source on a fresh machine.
 | `make test` | The measurement code's and the rules script's pytest suite, the rules script on the drawn core, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make layout` | Draws the core in Magic, runs signoff on each block's configuration (DRC, LVS with netgen, extraction, its row), the rules script, and prints the areas |
 | `make crossings` | Each block's shortest bench at the crossings, outside CI (about 25 minutes on 8 cores) |
-| `make model-compare` | The model bench and the pll bench at one corner (CORNER=typ by default), then both lock times with their sources and the difference in percent |
+| `make model-compare` | The model bench and the pll bench at one corner (CORNER=typ by default), then both lock times with their sources and the difference in percent (15 minutes at typ on one thread a run; it printed 1042.2 ns for the model, 1068.7 ns for the transistors with the core extracted, 2.47%) |
 | `make mode-change` | The whole circuit at typ through a test-mode measurement at 0.75 V and the relock, outside CI (about 22 minutes on one thread) |
 
 `make sim CORNER=slow RIPPLE=20mV` runs the same case at the slow corner, and `make testmode VCTL=0.5

@@ -258,6 +258,7 @@ PASS with zero DRC errors, an LVS match and its row met. Every block has its sub
 | Run | What it gave |
 |---|---|
 | `signoff run signoff/thistle_lock.toml` on the files of commit ccaef50, 8 cores | SIGNOFF PASS: every row and the goal met, three planted faults caught. Source of the electrical table, the loop model tables, the sequencer table and the three curve plots |
-| `make mode-change` on the same files | SIGNOFF PASS, the mode-change table |
+| `bash .ci/run` in a fresh clone of commit fe79b5e, empty HOME | exit 0 in 22.9 minutes on 8 cores, every configuration SIGNOFF PASS, every figure as in the run above |
+| `make mode-change` on the same files as the first run | SIGNOFF PASS, the mode-change table |
 | `make crossings` on the files of commit 6287fdc | SIGNOFF PASS, the Crossings column (doc/crossings.md) |
 | `make layout` on the files of commit f15edf0 | the three block configurations SIGNOFF PASS, the layout table |
