@@ -109,8 +109,8 @@ the same run drawn over it (doc/plot_lock.py). The f(VCTL) curves are the model 
 three corners: CLKOUT with VCTL held through 100 Ohm, the divider and the 50 fF pad load attached, and
 IBVCO from the extracted pump (doc/plot_curves.py). The offset curves come from the model bench's pump
 table: the skew of DIV against REF2X at which one comparison leaves no net charge on the held VCTL. They
-agree with the spo bench's three points within 7.3 ps (29.2 against 21.9 ps at 0.75 V and slow). Below 0.2 V the down source leaves
-saturation and the offset reaches about -500 ps, which the plot leaves out.
+agree with the spo bench's three points within 7.3 ps (29.2 against 21.9 ps at 0.75 V and slow). Below
+0.2 V the down source leaves saturation and the offset reaches about -500 ps, which the plot leaves out.
 
 ## Loop model
 
