@@ -32,7 +32,9 @@ The figures of the project's configuration come from `signoff run signoff/thistl
 of commit ccaef50 (8 cores, 20 minutes with its three planted faults), which ended in SIGNOFF PASS.
 `bash .ci/run` in a fresh clone of commit fe79b5e, with an empty HOME and nothing beside the clone, then
 passed in 22.9 minutes on 8 cores with the same figures: the four configurations in signoff/ each ended
-in SIGNOFF PASS, 111 pytest tests passed and the rules script found no violation. The
+in SIGNOFF PASS, 111 pytest tests passed and the rules script found no violation. The same check on
+commit be7cdc1 (a comment and the docs changed) passed with the same verdicts in 26.7 minutes, so CI
+sits within the 30 minutes it aims at with little to spare. The
 block rows come from that CI run, and `make layout` on commit f15edf0 gave the same figures. Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs
 passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
