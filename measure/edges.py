@@ -43,6 +43,11 @@ def rising(time, values, threshold=None, hysteresis=0.0, name="signal"):
     return t0 + (threshold - v0) / (v1 - v0) * (t1 - t0)
 
 
+def falling(time, values, threshold, hysteresis=0.0, name="signal"):
+    """Times at which values fall through threshold, as rising() finds them on the inverted waveform."""
+    return rising(time, -np.asarray(values, dtype=float), -threshold, hysteresis, name)
+
+
 def swing_hysteresis(values, fraction=0.1):
     """A hysteresis of fraction of the waveform's own swing."""
     values = np.asarray(values, dtype=float)

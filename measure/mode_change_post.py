@@ -7,13 +7,6 @@ import numpy as np
 from . import MeasureError, edges, pll, post, raw, testmode
 
 
-def falling(time, values, threshold):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    index = np.flatnonzero((values[:-1] > threshold) & (values[1:] <= threshold))
-    return time[index] + (threshold - values[index]) / (values[index + 1] - values[index]) * (time[index + 1] - time[index])
-
-
 def measure(folder):
     data = raw.read(folder / "mode_change.raw")
     time = data.time
@@ -24,7 +17,7 @@ def measure(folder):
 
     en_rise = edges.rising(time, data.vector("en"), threshold, name="en")
     tm_rise = edges.rising(time, data.vector("tm_en"), threshold, name="tm_en")
-    tm_fall = falling(time, data.vector("tm_en"), threshold)
+    tm_fall = edges.falling(time, data.vector("tm_en"), threshold, name="tm_en")
     if len(en_rise) == 0 or len(tm_rise) == 0 or len(tm_fall) == 0:
         raise MeasureError("en or tm_en lacks its edge")
     ref = data.vector("ref")

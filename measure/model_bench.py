@@ -208,8 +208,8 @@ class Bench:
         deck = self.pump_deck("align", "pulse(0 {vdda} 2n 60p 60p 3.94n 8n)", "0.55", "60n", ["ref2x", "div"])
         self.spice("align", deck)
         data = raw.read(self.folder / "align.raw")
-        ref2x = model_params.crossings(data.time, data.vector("ref2x"), self.vdd / 2)
-        div = model_params.crossings(data.time, data.vector("div"), self.vdd / 2)
+        ref2x = edges.rising(data.time, data.vector("ref2x"), self.vdd / 2)
+        div = edges.rising(data.time, data.vector("div"), self.vdd / 2)
         if len(ref2x) < 3:
             raise MeasureError(f"align: REF2X rose {len(ref2x)} times in 60 ns")
         tr = ref2x[2]
@@ -262,8 +262,8 @@ class Bench:
         data = raw.read(self.folder / "pump.raw")
         time = data.time
         mid = self.vdd / 2
-        ref2x_rise = model_params.crossings(time, data.vector("ref2x"), mid)
-        div_rise = model_params.crossings(time, data.vector("div"), mid)
+        ref2x_rise = edges.rising(time, data.vector("ref2x"), mid)
+        div_rise = edges.rising(time, data.vector("div"), mid)
         current = data.vector("i(ihold)")
 
         table, timing = [], None
@@ -296,14 +296,14 @@ class Bench:
         time, mid = data.time, self.vdd / 2
         start = first + (first_measured - 1) * COMPARISON
         stop = first + (first_measured + MEASURED_COMPARISONS) * COMPARISON
-        ref_rise = model_params.crossings(time, data.vector("ref"), mid)
-        ref_fall = model_params.crossings(time, data.vector("ref"), mid, rising=False)
-        ref2x_rise = model_params.crossings(time, data.vector("ref2x"), mid)
-        ref2x_fall = model_params.crossings(time, data.vector("ref2x"), mid, rising=False)
-        up_rise = model_params.crossings(time, data.vector("up"), mid)
-        up_fall = model_params.crossings(time, data.vector("up"), mid, rising=False)
-        dn_rise = model_params.crossings(time, data.vector("dn"), mid)
-        dn_fall = model_params.crossings(time, data.vector("dn"), mid, rising=False)
+        ref_rise = edges.rising(time, data.vector("ref"), mid)
+        ref_fall = edges.falling(time, data.vector("ref"), mid)
+        ref2x_rise = edges.rising(time, data.vector("ref2x"), mid)
+        ref2x_fall = edges.falling(time, data.vector("ref2x"), mid)
+        up_rise = edges.rising(time, data.vector("up"), mid)
+        up_fall = edges.falling(time, data.vector("up"), mid)
+        dn_rise = edges.rising(time, data.vector("dn"), mid)
+        dn_fall = edges.falling(time, data.vector("dn"), mid)
 
         def within(values):
             return values[(values >= start) & (values <= stop)]
@@ -356,8 +356,8 @@ class Bench:
         rises = edges.rising(time, clkout, hysteresis=edges.swing_hysteresis(clkout), name="clkout")
         tau = model_params.lag_tau(rises[rises > step_time - 60e-9], step_time, step_time + 0.4 * STEP_HOLD)
 
-        ck_rise = model_params.crossings(time, data.vector("ck"), self.vdda / 2)
-        div_rise = model_params.crossings(time, data.vector("div"), self.vdd / 2)
+        ck_rise = edges.rising(time, data.vector("ck"), self.vdda / 2)
+        div_rise = edges.rising(time, data.vector("div"), self.vdd / 2)
         div_rise = div_rise[div_rise > step_time - 60e-9]
         previous = ck_rise[np.searchsorted(ck_rise, div_rise) - 1]
         t_div = float(np.mean(div_rise - previous))

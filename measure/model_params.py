@@ -5,20 +5,6 @@ import numpy as np
 from . import MeasureError, edges
 
 
-def crossings(time, values, level, rising=True):
-    """Times at which values cross level, rising or falling, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    before, after = values[:-1], values[1:]
-    if rising:
-        index = np.flatnonzero((before < level) & (after >= level))
-    else:
-        index = np.flatnonzero((before > level) & (after <= level))
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
-
-
 def following(starts, events, name):
     """For each start, the first event at or after it."""
     events = np.asarray(events, dtype=float)

@@ -44,3 +44,11 @@ def test_hysteresis_keeps_every_real_edge():
 def test_flat_signal_fails():
     with pytest.raises(MeasureError, match="flat"):
         edges.rising(TIME, np.full_like(TIME, 1.2), name="en")
+
+
+def test_falling_edges_at_a_threshold():
+    time = np.linspace(0, 10e-9, 1001)
+    values = np.where((time > 2e-9) & (time < 6e-9), 1.2, 0.0)
+    assert edges.falling(time, values, 0.6) == pytest.approx([5.995e-9], abs=1e-12)
+    assert edges.rising(time, values, 0.6) == pytest.approx([2.005e-9], abs=1e-12)
+    assert len(edges.falling(time, np.zeros(len(time)), 0.6)) == 0

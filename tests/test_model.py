@@ -4,13 +4,6 @@ import pytest
 from measure import MeasureError, model_bench, model_params
 
 
-def test_crossings_rising_and_falling():
-    time = np.linspace(0, 10e-9, 1001)
-    values = np.where((time > 2e-9) & (time < 6e-9), 1.0, 0.0)
-    assert model_params.crossings(time, values, 0.5) == pytest.approx([2.005e-9], abs=1e-12)
-    assert model_params.crossings(time, values, 0.5, rising=False) == pytest.approx([5.995e-9], abs=1e-12)
-
-
 def test_integral_of_a_pulse():
     time = np.linspace(0, 20e-9, 2001)
     current = np.where((time >= 5e-9) & (time <= 7e-9), 40e-6, 0.0)
