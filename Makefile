@@ -4,6 +4,8 @@ PYTHON ?= python3
 CORNER ?= typ
 RIPPLE ?= 20mV
 VCTL ?= 0.5
+FASTLOCK ?= 1
+TM_HI ?= 0
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
@@ -11,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 CORE := doubler pfd cp
 CORE_GDS := $(CORE:%=build/layout/%.gds)
 
-.PHONY: all core sim testmode test pytest rules signoff pending layout crossings model-compare mode-change clean
+.PHONY: all core sim testmode test pytest rules signoff pending layout crossings model-compare mode-change compare-doubler clean
 
 all: rtl core
 
@@ -29,13 +31,17 @@ build/layout/%.gds: layout/%.tcl layout/rppd_extblock.py
 	@test -s $@ || { echo "make: layout/$*.tcl wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/rppd_extblock.py $@
 
-# The pll bench carries exactly 20 mV p-p of ripple on VDDD, so other values are refused.
+# The pll bench carries exactly 20 mV p-p of ripple on VDDD, so other values are refused. signoff
+# judges a row "on the schematic" while any block of its bench is undrawn, so every figure is
+# printed again with the blocks that were extracted and those on their schematics.
 sim: all
 	@test "$(RIPPLE)" = "20mV" || { echo "make sim: the pll bench runs with RIPPLE=20mV only"; exit 2; }
-	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER)
+	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER) --at fastlock=$(FASTLOCK) --out build/sim/pll-$(CORNER)-fastlock$(FASTLOCK)
+	@$(PYTHON) -m measure.show build/sim/pll-$(CORNER)-fastlock$(FASTLOCK) pll
 
 testmode: all
-	signoff sim signoff/thistle_lock.toml testmode --corner $(CORNER) --at vctl_pin=$(VCTL)
+	signoff sim signoff/thistle_lock.toml testmode --corner $(CORNER) --at vctl_pin=$(VCTL) --at tm_hi=$(TM_HI) --out build/sim/testmode-$(CORNER)-$(VCTL)-$(TM_HI)
+	@$(PYTHON) -m measure.show build/sim/testmode-$(CORNER)-$(VCTL)-$(TM_HI) testmode
 
 test: pytest rules signoff pending
 
@@ -68,6 +74,20 @@ model-compare: all
 	signoff sim signoff/thistle_lock.toml model --corner $(CORNER) --out build/compare/model
 	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER) --out build/compare/pll
 	@$(PYTHON) -m measure.model_compare build/compare/model build/compare/pll $(CORNER)
+
+# The pll bench with and without the doubler at typ in both modes, beside the loop model's four
+# lock times, run once by hand, never by CI.
+COMPARE := build/compare-doubler
+compare-doubler: all
+	@rm -rf $(COMPARE)
+	@set -e; pids=""; \
+	for mode in 1 0; do \
+	  signoff sim signoff/thistle_lock.toml pll --corner typ --at fastlock=$$mode --out $(COMPARE)/pll-$$mode >$(COMPARE)-pll-$$mode.log 2>&1 & pids="$$pids $$!"; \
+	  signoff sim signoff/runs/compare_doubler.toml pll_no_doubler --corner typ --at fastlock=$$mode --out $(COMPARE)/single-$$mode >$(COMPARE)-single-$$mode.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff sim signoff/thistle_lock.toml model --corner typ --out $(COMPARE)/model >$(COMPARE)-model.log 2>&1 & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || { echo "make compare-doubler: a run failed; see $(COMPARE)-*.log"; exit 1; }; done
+	@$(PYTHON) -m measure.compare_doubler $(COMPARE)
 
 # The whole circuit through a test-mode measurement and back, run once by hand, never by CI.
 mode-change: all

@@ -1,6 +1,6 @@
 * thistle-lock mode change: lock, a test-mode measurement at 0.75 V, and the relock from the forced voltage
 .include cells/thistle_lock.spice
-.include benches/tm_seq_inst.inc
+.include benches/logic_inst.inc
 
 * supplies
 Vdda vdda 0 {vdda}
@@ -16,6 +16,7 @@ Ren en_src rst_n 50
 Vtm_en tm_en_src 0 pulse(0 {vdd} 1.6u 100p 100p 2.4u 20u)
 Rtm_en tm_en_src tm_en 50
 Vtm_hi tm_hi 0 {vdd}
+Vfastlock fastlock 0 {vdd}
 
 * tester forces 0.75 V through 50 Ohm
 Vpin pin_src 0 0.75
@@ -29,6 +30,8 @@ xbo1 open_d open_n vddd 0 bench_inv
 xbo2 open_n open vddd 0 bench_inv
 xbt1 tg_on_d tg_on_n vddd 0 bench_inv
 xbt2 tg_on_n tg_on vddd 0 bench_inv
+xbr1 pre_d pre_n vddd 0 bench_inv
+xbr2 pre_n pre vddd 0 bench_inv
 xbd done_d done_n vddd 0 bench_inv
 xbp pass_d pass_n vddd 0 bench_inv
 xbc0 count0_d count0_n vddd 0 bench_inv
@@ -42,7 +45,7 @@ xbc7 count7_d count7_n vddd 0 bench_inv
 
 * device under test
 * REFBUF and DIV clock the sequencer, and EN is its reset
-xdut ref rst_n open tg_on vctl_pin ibias clk_ref clk_div clkout vddd vdda 0 thistle_lock
+xdut ref rst_n open tg_on vctl_pin ibias clk_ref clk_div clkout pre pre_done vddd vdda 0 thistle_lock
 Cout clkout 0 50f
 
 .subckt bench_inv A Y VDD VSS

@@ -1,6 +1,11 @@
 * thistle-lock pll bench: lock from a discharged filter, 20 mV ripple on VDDD
 .include cells/thistle_lock.spice
-.include benches/tm_seq_inst.inc
+.include benches/logic_inst.inc
+
+* FASTLOCK high runs the precharge at EN. Version 1's loop (FASTLOCK low) locks later, so its run is
+* longer: the lock, the 0.5 us window and the settled tail must all fit.
+.param fastlock=1
+.csparam fastlock_on={fastlock}
 
 * supplies
 * The ripple is a 25 MHz trapezoid with 1 ns edges in series with the digital rail.
@@ -16,9 +21,10 @@ Rref ref_src ref 50
 Ven en_src 0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
 Ren en_src rst_n 50
 
-* tester pins idle
+* tester pins idle, mode pin from the bench
 Vtm_en tm_en 0 0
 Vtm_hi tm_hi 0 0
+Vfastlock fastlock 0 {fastlock*vdd}
 Vpin pin_src 0 0
 Rpin pin_src vctl_pin 50
 
@@ -30,10 +36,12 @@ xbo1 open_d open_n vddd 0 bench_inv
 xbo2 open_n open vddd 0 bench_inv
 xbt1 tg_on_d tg_on_n vddd 0 bench_inv
 xbt2 tg_on_n tg_on vddd 0 bench_inv
+xbr1 pre_d pre_n vddd 0 bench_inv
+xbr2 pre_n pre vddd 0 bench_inv
 
 * device under test
 * REFBUF and DIV clock the sequencer, and EN is its reset
-xdut ref rst_n open tg_on vctl_pin ibias clk_ref clk_div clkout vddd vdda 0 thistle_lock
+xdut ref rst_n open tg_on vctl_pin ibias clk_ref clk_div clkout pre pre_done vddd vdda 0 thistle_lock
 Cout clkout 0 50f
 
 .subckt bench_inv A Y VDD VSS
@@ -49,9 +57,15 @@ set filetype=binary
 set xtrtol=7
 * A 20 ps step ceiling gave the same figures within 1.1 ps as 10 ps, in 9.5 minutes a corner
 * instead of 16.5.
-tran 20p 2.6u
+if fastlock_on > 0.5
+  let stop = 1.8u
+else
+  let stop = 2.6u
+end
+let settled_from = stop - 0.5u
+tran 20p $&stop
 let p_total = -(v(vdda)*vdda#branch + v(vddd)*vddd#branch)
-meas tran p_avg avg p_total from=2.1u to=2.6u
+meas tran p_avg avg p_total from=$&settled_from to=$&stop
 let power_mw = p_avg*1e3
 echo "power_mw = $&power_mw"
 let en = v(rst_n)

@@ -1,5 +1,5 @@
 * thistle-lock top level: leaf blocks wired, with estimates of the wires between them
-.subckt thistle_lock REF EN OPEN TG_ON VCTL_PIN IBIAS REFBUF DIV CLKOUT VDDD VDDA VSS
+.subckt thistle_lock REF EN OPEN TG_ON VCTL_PIN IBIAS REFBUF DIV CLKOUT PRE PRE_DONE VDDD VDDA VSS
 
 * digital rail
 xdoubler REF REF2X REFBUF VDDD VSS doubler
@@ -8,9 +8,10 @@ xdiv2 CK DIV VDDD VSS div2
 
 * analog rail
 xcp UP DN EN IBIAS IBVCO VCTL VDDA VSS cp
-xlpf VCTL VSS lpf
+xlpf VCTL VZ VSS lpf
 xvco VCTL IBVCO CK CLKOUT VDDA VSS vco
 xtgate VCTL_PIN VCTL TG_ON VDDA VSS tgate
+xprecharge PRE EN IBVCO VZ PRE_DONE VDDD VDDA VSS precharge
 
 * wires between blocks
 * The drawn blocks' extraction covers their own wiring only, so these estimates stand for the

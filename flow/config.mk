@@ -1,11 +1,11 @@
-# tm_seq on ihp-sg13g2 in the stock flow
+# thistle_logic (tm_seq and fast_lock) on ihp-sg13g2 in the stock flow
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
 # Design
-export DESIGN_NAME   = tm_seq
+export DESIGN_NAME   = thistle_logic
 export PLATFORM      = ihp-sg13g2
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/tm_seq.sv
-export SDC_FILE      = $(FLOW_DIR)/tm_seq.sdc
+export VERILOG_FILES = $(addprefix $(FLOW_DIR)/../rtl/,tm_seq.sv fast_lock.sv thistle_logic.sv)
+export SDC_FILE      = $(FLOW_DIR)/thistle_logic.sdc
 
 # Synthesis aims at clk_div
 export ABC_CLOCK_PERIOD_IN_PS = 3000

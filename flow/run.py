@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Places and routes tm_seq in the stock ORFS flow on ihp-sg13g2, then times it at the slow and fast
+# Places and routes thistle_logic in the stock ORFS flow on ihp-sg13g2, then times it at the slow and fast
 # Liberty corners. Run from the project root; everything goes to $SIGNOFF_DIR or build/flow.
 
 import json
@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 FLOW_DIR = Path(__file__).resolve().parent
-DESIGN = "tm_seq"
+DESIGN = "thistle_logic"
 PLATFORM = "ihp-sg13g2"
 THREADS = "2"
 LIBERTY = {

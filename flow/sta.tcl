@@ -1,4 +1,4 @@
-# Worst setup and hold slack of the routed tm_seq at one Liberty corner
+# Worst setup and hold slack of the routed logic at one Liberty corner
 read_liberty $::env(STA_LIBERTY)
 read_db $::env(STA_ODB)
 read_sdc $::env(STA_SDC)

@@ -136,11 +136,15 @@ def figures(ref_edges, out_edges, en_rise, end):
     window_edges = out_edges[after]
     f_mean = (len(window_edges) - 1) / (window_edges[-1] - window_edges[0])
 
+    # v, the phase moved over the output period that ends on the lock edge
+    if lock == 0:
+        raise MeasureError("CLKOUT is within the band from its first edge, so the step into it is unknown")
     values = {
         "lock_ns": (t_lock - en_rise) * 1e9,
         "fout_error_pct": abs(f_mean / grid.f_out - 1) * 100,
         "tie_pp_ps": float(np.ptp(error[after])) * 1e12,
         "lock_residue_ps": (error[lock] - settled) * 1e12,
+        "lock_step_ps": abs(error[lock] - error[lock - 1]) * 1e12,
         "settled_phase_ps": settled * 1e12,
         "tie_settled_pp_ps": float(np.ptp(error[tail])) * 1e12,
     }

@@ -16,12 +16,21 @@ def run_folder():
 
 
 def source(folder):
-    """extraction when the run's cells.spice holds an extracted netlist, else schematic."""
+    """Which blocks of the run were simulated extracted and which on their schematics, from the
+    cell headers of the run's cells.spice, for example "extraction (pfd, cp), schematic (vco)"."""
     try:
         cells = (Path(folder) / "cells.spice").read_text(errors="replace")
     except OSError:
         return "schematic"
-    return "extraction" if re.search(r"(?im)^\*.*\bextracted\b", cells) else "schematic"
+    extracted, schematic = [], []
+    for match in re.finditer(r"(?m)^\*\s*(\w+)(,\s*extracted\b.*)?$\n\.subckt\s+(\w+)", cells):
+        (extracted if match.group(2) else schematic).append(match.group(3))
+    parts = []
+    if extracted:
+        parts.append(f"extraction ({', '.join(extracted)})")
+    if schematic or not extracted:
+        parts.append(f"schematic ({', '.join(schematic)})" if schematic else "schematic")
+    return ", ".join(parts)
 
 
 def report(values, folder):

@@ -27,6 +27,15 @@ def read_count(time, done, bits, threshold, after=-np.inf):
     return count, float(time[sample])
 
 
+def level(time, values, threshold, when):
+    """1 when values is at or above threshold at the first sample at or after when, else 0."""
+    time = np.asarray(time, dtype=float)
+    index = int(np.searchsorted(time, when, side="left"))
+    if index >= len(time):
+        raise MeasureError(f"the run ends before {when * 1e9:.1f} ns")
+    return int(np.asarray(values, dtype=float)[index] >= threshold)
+
+
 def expected_count(div_edges, start):
     """WINDOW_CYCLES reference periods over the mean DIV period inside the count window."""
     div_edges = np.asarray(div_edges, dtype=float)

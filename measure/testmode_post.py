@@ -22,10 +22,14 @@ def measure(folder):
     enable = edges.rising(time, tm_en, name="tm_en")
     if len(enable) == 0:
         raise MeasureError("tm_en never rises")
-    count, _ = testmode.read_count(time, done, bits, threshold, after=enable[0])
+    count, when = testmode.read_count(time, done, bits, threshold, after=enable[0])
     div_edges = edges.rising(time, div, hysteresis=edges.swing_hysteresis(div), name="div")
     expected = testmode.expected_count(div_edges, enable[0])
-    return testmode.figures(count, expected)
+    values = testmode.figures(count, expected)
+    # read_count fails unless DONE rose, so DONE here is its level when COUNT was read
+    values["done"] = testmode.level(time, done, threshold, when)
+    values["pass"] = testmode.level(time, data.vector("pass"), threshold, when)
+    return values
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Builds and runs the tm_seq benches in Icarus, from the project root, and prints their figures."""
+"""Builds and runs the logic benches in Icarus, from the project root, and prints their figures."""
 
 import os
 import re
@@ -8,12 +8,13 @@ import sys
 from pathlib import Path
 
 MODEL = ["model/vco.sv", "model/div2.sv"]
-RTL = ["rtl/tm_seq.sv"]
+RTL = ["rtl/tm_seq.sv", "rtl/fast_lock.sv", "rtl/thistle_logic.sv"]
 
 # top module, sources, figures its log must carry
 BENCHES = [
     ("tm_seq_tb", MODEL + RTL + ["tb/tm_seq_tb.sv"], ["failures", "checks"]),
-    ("tm_seq_reset_tb", RTL + ["tb/tm_seq_reset_tb.sv"], ["unknown_outputs"]),
+    ("fast_lock_tb", MODEL + RTL + ["tb/fast_lock_tb.sv"], ["failures", "checks"]),
+    ("thistle_logic_reset_tb", RTL + ["tb/thistle_logic_reset_tb.sv"], ["unknown_outputs"]),
 ]
 
 TIMEOUT_S = 600
@@ -59,31 +60,37 @@ def figures(text, names, log):
 
 def main():
     root = Path.cwd()
-    if not (root / "rtl" / "tm_seq.sv").is_file():
-        raise BenchError("rtl/tm_seq.sv not found; start in the project root")
+    missing = [source for source in RTL if not (root / source).is_file()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not found; start in the project root")
     work = Path(os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    results = {}
+    # Failures and checks add up over the self-checking benches.
+    totals = {"failures": 0, "checks": 0, "unknown_outputs": 0}
     for top, sources, names in BENCHES:
         image = work / f"{top}.vvp"
         build = run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *sources],
                     work / f"{top}.build.log")
         text = run(["vvp", "-n", str(image)], work / f"{top}.log")
-        results.update(figures(text, names, work / f"{top}.log"))
+        found = figures(text, names, work / f"{top}.log")
 
         # Warnings, failed checks and unknown outputs go to stderr, to keep stdout to the figures.
         for line in build.splitlines() + text.splitlines():
             if not FIGURE.match(line.strip()) and "$finish called" not in line:
                 print(f"{top}: {line}", file=sys.stderr)
 
-    if results["checks"] == 0:
-        raise BenchError("tm_seq_tb made no checks")
-    if results["failures"] > results["checks"]:
-        raise BenchError("tm_seq_tb counts more failures than checks")
+        if "checks" in found:
+            if found["checks"] == 0:
+                raise BenchError(f"{top} made no checks")
+            if found["failures"] > found["checks"]:
+                raise BenchError(f"{top} counts more failures than checks")
+        for name, value in found.items():
+            totals[name] += value
 
-    print(f"failures = {results['failures']}")
-    print(f"unknown_outputs = {results['unknown_outputs']}")
+    print(f"failures = {totals['failures']}")
+    print(f"checks = {totals['checks']}")
+    print(f"unknown_outputs = {totals['unknown_outputs']}")
     print("source: rtl")
 
 

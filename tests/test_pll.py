@@ -29,6 +29,13 @@ def test_residue_and_settled_phase_keep_their_sign():
     assert values["lock_residue_ps"] == pytest.approx(-120, abs=0.5)
 
 
+@pytest.mark.parametrize("residue", [120e-12, -120e-12])
+def test_step_into_the_band(residue):
+    values, out, error = run(residue=residue, tau=15, before=400e-12)
+    assert values["lock_step_ps"] == pytest.approx(abs(error[100] - error[99]) * 1e12, abs=1e-3)
+    assert values["lock_step_ps"] == pytest.approx(abs(residue - 400e-12) * 1e12, abs=0.5)
+
+
 def test_tie_pp_over_the_window_after_lock():
     values, out, error = run(residue=120e-12, tau=15)
     lock = out[100]

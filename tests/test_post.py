@@ -35,18 +35,20 @@ def test_pll_post(tmp_path):
 def test_pll_post_ascii_and_extraction(tmp_path):
     ref, out, _ = generate.pll_edges(lock_edge=100)
     generate.pll_raw(tmp_path / "pll.raw", ref, out, sample=50e-12, binary=False)
-    (tmp_path / "cells.spice").write_text("* The cells of bench pll\n* pfd, extracted by Magic\n.subckt pfd a b\n.ends\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench pll\n* pfd, extracted by Magic\n.subckt pfd a b\n.ends\n"
+                                          "* vco\n.subckt vco a b\n.ends\n* cp, extracted by Magic\n.subckt cp a b\n.ends\n")
     done, values = post("pll_post", tmp_path)
     assert done.returncode == 0, done.stderr
     assert values["lock_ns"] == pytest.approx((out[100] - generate.EN_RISE) * 1e9, abs=1e-3)
-    assert done.stdout.splitlines()[-1] == "source: extraction"
+    assert done.stdout.splitlines()[-1] == "source: extraction (pfd, cp), schematic (vco)"
 
 
 def test_testmode_post(tmp_path):
     generate.testmode_raw(tmp_path / "testmode.raw", count=67, div_period=15.5e-9)
     done, values = post("testmode_post", tmp_path, SIGNOFF_VDD="1.2")
     assert done.returncode == 0, done.stderr
-    assert values == pytest.approx({"count": 67, "expected": 1024 / 15.5, "count_error": 67 - 1024 / 15.5}, abs=1e-3)
+    assert values == pytest.approx({"count": 67, "expected": 1024 / 15.5, "count_error": 67 - 1024 / 15.5,
+                                    "done": 1, "pass": 1}, abs=1e-3)
 
 
 @pytest.mark.parametrize("module, name", [("pll_post", "pll.raw"), ("testmode_post", "testmode.raw")])

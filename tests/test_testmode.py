@@ -53,3 +53,17 @@ def test_too_few_div_edges():
 def test_count_error():
     assert testmode.figures(67, 1024 / 15.5)["count_error"] == pytest.approx(67 - 1024 / 15.5)
     assert testmode.figures(65, 1024 / 15.5)["count_error"] == pytest.approx(1024 / 15.5 - 65)
+
+
+@pytest.mark.parametrize("passed", [True, False])
+def test_pass_read_with_the_count(tmp_path, passed):
+    data, _ = read(generate.testmode_raw(tmp_path / "testmode.raw", passed=passed))
+    assert testmode.level(data.time, data.vector("pass"), THRESHOLD, 2.35e-6 + 1e-9) == int(passed)
+    assert testmode.level(data.time, data.vector("done"), THRESHOLD, 2.35e-6 + 1e-9) == 1
+    assert testmode.level(data.time, data.vector("done"), THRESHOLD, 2.0e-6) == 0
+
+
+def test_level_after_the_run(tmp_path):
+    data, _ = read(generate.testmode_raw(tmp_path / "testmode.raw"))
+    with pytest.raises(MeasureError, match="ends before"):
+        testmode.level(data.time, data.vector("done"), THRESHOLD, 3e-6)

@@ -95,8 +95,9 @@ def pll_raw(path, ref, out, end=3e-6, sample=20e-12, binary=True):
 
 
 def testmode_raw(path, count=67, div_period=15.5e-9, enable=100e-9, done_at=2.35e-6, end=2.6e-6,
-                 early_period=None, pulses=None, sample=50e-12, binary=True):
-    """tm_en, DIV, done and count0..count7 as a test-mode run would give them.
+                 early_period=None, pulses=None, sample=50e-12, binary=True, passed=True):
+    """tm_en, DIV, done, pass and count0..count7 as a test-mode run would give them; pass rises
+    with done when passed.
 
     pulses, if given, is a list of (rise, fall, count) for done; the bits change one reference
     cycle before each rise.
@@ -118,6 +119,7 @@ def testmode_raw(path, count=67, div_period=15.5e-9, enable=100e-9, done_at=2.35
             level = np.where(time >= rise - REF_PERIOD, VDD * ((value >> place) & 1), level)
         vectors[f"count{place}"] = level
     vectors["done"] = done
+    vectors["pass"] = done if passed else np.zeros_like(time)
     return write(path, vectors, binary=binary)
 
 
