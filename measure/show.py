@@ -49,8 +49,8 @@ def values_of(run):
 
 def show(folder, bench):
     run, corner = run_of(folder, bench)
-    source = post.source(run)
-    return [f"{name} = {value:.6g}   [{bench}, {corner}, {source}]" for name, value in values_of(run).items()]
+    lines = [f"{name} = {value:.6g}" for name, value in values_of(run).items()]
+    return lines + [f"source of the {bench} figures at {corner}: {post.source(run)}"]
 
 
 def main(arguments):

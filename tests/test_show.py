@@ -17,15 +17,16 @@ def test_figures_of_deck_and_post_with_their_source(tmp_path):
     run_folder(tmp_path)
     lines = show.show(tmp_path, "pll")
     assert lines == [
-        "power_mw = 0.228   [pll, typ, extraction (cp), schematic (vco)]",
-        "lock_ns = 512.5   [pll, typ, extraction (cp), schematic (vco)]",
-        "tie_pp_ps = 131   [pll, typ, extraction (cp), schematic (vco)]",
+        "power_mw = 0.228",
+        "lock_ns = 512.5",
+        "tie_pp_ps = 131",
+        "source of the pll figures at typ: extraction (cp), schematic (vco)",
     ]
 
 
 def test_deck_alone(tmp_path):
     run_folder(tmp_path, post_log=False)
-    assert len(show.show(tmp_path, "pll")) == 1
+    assert len(show.show(tmp_path, "pll")) == 2
 
 
 def test_missing_log(tmp_path):
