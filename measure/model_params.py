@@ -118,3 +118,69 @@ def filter_values(omega_low, y_low, omega_high, y_high):
     if not (c1 > 0 and c2 > 0 and r1 > 0):
         raise MeasureError(f"filter values not positive: R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
     return float(r1), float(c1), float(c2)
+
+
+def open_loop(f, icp, kvco, r1, c1, c2, n, delay=0.0, tau_vco=0.0):
+    """Open-loop gain of the loop at f (Hz): pump into the filter, VCO in Hz/V, divide by n, and the
+    PFD's sampling delay and the VCO's V-to-I lag."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return icp * kvco * impedance / (n * s) * np.exp(-s * delay) / (1 + s * tau_vco)
+
+
+def phase_margin(icp, kvco, r1, c1, c2, n, delay=0.0, tau_vco=0.0):
+    """Crossover (Hz) and phase margin (degrees) of the loop."""
+    if min(icp, kvco, r1, c1, c2, n) <= 0 or delay < 0 or tau_vco < 0:
+        raise MeasureError(f"loop values not positive: Icp {icp:.3g}, Kvco {kvco:.3g}, R1 {r1:.3g}, "
+                           f"C1 {c1:.3g}, C2 {c2:.3g}, N {n}")
+    low, high = 1e3, 1e10
+    if abs(open_loop(low, icp, kvco, r1, c1, c2, n)) < 1 or abs(open_loop(high, icp, kvco, r1, c1, c2, n)) > 1:
+        raise MeasureError("the loop's crossover lies outside 1 kHz to 10 GHz")
+    # The magnitude falls with frequency throughout, so bisect on a log scale.
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if abs(open_loop(middle, icp, kvco, r1, c1, c2, n, delay, tau_vco)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = float(np.sqrt(low * high))
+    phase = np.angle(open_loop(crossover, icp, kvco, r1, c1, c2, n, delay, tau_vco))
+    # np.angle wraps at -180 degrees, so a loop with no margin left comes back as a large positive one.
+    margin = 180 + np.degrees(phase)
+    if margin > 180:
+        margin -= 360
+    return crossover, float(margin)
+
+
+def precharge_values(time, en, done, vz, vctl, c1, c2, threshold):
+    """V_PRE, charge current and delays of the precharge, from its block simulation.
+
+    The current into the filter is the slope of its charge, C1 VZ + C2 VCTL. The charge runs while
+    that current is above half its peak, and V_PRE is VZ where it ends, which is where the model
+    turns its own current off.
+    """
+    time = np.asarray(time, dtype=float)
+    rises = edges.rising(time, en, threshold)
+    if len(rises) == 0:
+        raise MeasureError("precharge: EN never rises")
+    t_en = rises[0]
+    dones = edges.rising(time, done, threshold)
+    dones = dones[dones > t_en]
+    if len(dones) == 0:
+        raise MeasureError("precharge: DONE never rises after EN")
+    t_done = dones[0]
+
+    charge = c1 * np.asarray(vz, dtype=float) + c2 * np.asarray(vctl, dtype=float)
+    current = np.gradient(charge, time)
+    window = (time >= t_en) & (time <= t_done)
+    if not np.any(window) or np.max(current[window]) <= 0:
+        raise MeasureError("precharge: no current into the filter between EN and DONE")
+    on = window & (current > np.max(current[window]) / 2)
+    index = np.flatnonzero(on)
+    t_start, t_stop = time[index[0]], time[index[-1]]
+    if t_stop - t_start < 1e-9:
+        raise MeasureError("precharge: the charge lasts under 1 ns")
+    i_pre = (np.interp(t_stop, time, charge) - np.interp(t_start, time, charge)) / (t_stop - t_start)
+    return {"v_pre": float(np.interp(t_stop, time, vz)), "i_pre": float(i_pre),
+            "t_start_ns": float(t_start - t_en) * 1e9, "t_release_ns": float(t_done - t_stop) * 1e9,
+            "release_ns": float(t_done - t_en) * 1e9, "v_final": float(vctl[-1])}

@@ -9,6 +9,7 @@ module cp #(
     input  logic up,
     input  logic dn,
     input  real  vctl,
+    input  real  gain,
     output real  current,
     output real  kick_charge,
     output int   kicks
@@ -83,7 +84,7 @@ module cp #(
     endfunction
 
     task automatic update;
-        current = SCALE * ((up ? lookup(vctl, 0) : 0.0) - (dn ? lookup(vctl, 1) : 0.0));
+        current = SCALE * gain * ((up ? lookup(vctl, 0) : 0.0) - (dn ? lookup(vctl, 1) : 0.0));
     endtask
 
     initial begin
@@ -93,7 +94,7 @@ module cp #(
         kicks       = 0;
     end
 
-    always @(up or dn)
+    always @(up or dn or gain)
         update();
 
     // The currents follow VCTL through long pulses during acquisition.
@@ -104,7 +105,7 @@ module cp #(
     end
 
     always @(negedge up) begin
-        kick_charge = SCALE * lookup(vctl, 2);
+        kick_charge = SCALE * gain * lookup(vctl, 2);
         kicks       = kicks + 1;
     end
 

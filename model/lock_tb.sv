@@ -13,12 +13,11 @@ module lock_tb;
     localparam real FIRST_NS  = 20.05;
     localparam real PERIOD_NS = 32.0;
     localparam real HIGH_NS   = 16.0;
-    localparam real EN_NS     = 50.05;
 
     logic ref_in, en, clkout;
     real  vctl;
 
-    real  end_ns, step_at_ns, phase_step_ns, frequency_step_pct;
+    real  en_ns, end_ns, step_at_ns, phase_step_ns, frequency_step_pct;
     real  period, next_rise;
     int   edges;
     string edges_file;
@@ -48,10 +47,11 @@ module lock_tb;
         $finish;
     end
 
-    // enable
+    // enable, at the pll bench's instant unless moved
     initial begin
         en = 1'b0;
-        #(EN_NS) en = 1'b1;
+        if (!$value$plusargs("en_ns=%f", en_ns)) en_ns = 50.05;
+        #(en_ns) en = 1'b1;
         $fdisplay(edges, "en %.6f", $realtime);
     end
 
@@ -77,5 +77,12 @@ module lock_tb;
 
     always @(posedge clkout)
         $fdisplay(edges, "out %.6f", $realtime);
+
+    // ends of the aids, never the settling of the nets at time zero
+    always @(negedge u_loop.hold)
+        if (en) $fdisplay(edges, "release %.6f", $realtime);
+
+    always @(negedge u_loop.geared)
+        if (en) $fdisplay(edges, "gear_off %.6f", $realtime);
 
 endmodule

@@ -1,4 +1,4 @@
-// Loop filter: R1 in series with C1, C2 across, updated exactly for a constant pump current
+// Loop filter: R1 between VCTL and the C1 node (VZ), C2 on VCTL, updated exactly for constant currents
 `timescale 1ns/1fs
 
 module lpf #(
@@ -8,44 +8,63 @@ module lpf #(
     parameter real STEP_NS = 0.01
 ) (
     input  real current,
+    input  real current_z,
     input  real kick_charge,
     input  int  kicks,
-    output real vctl
+    input  real r1_scale,
+    output real vctl,
+    output real vz
 );
 
-    // With a constant current I the total charge Q = C1 v1 + C2 v2 grows as I t, and the
-    // difference d = v2 - v1 relaxes to I tau / C2 with tau = R1 C1 C2 / (C1 + C2).
+    // With constant currents I into VCTL and J into VZ the total charge Q = C1 vz + C2 vctl grows
+    // as (I + J) t, and the difference d = vctl - vz relaxes to (I / C2 - J / C1) tau with
+    // tau = R1 C1 C2 / (C1 + C2). The gear scales R1, and so tau, between updates.
     localparam real C_SUM = C1 + C2;
-    localparam real TAU   = R1 * C1 * C2 / C_SUM;
 
     real charge;
     real difference;
     real held;
+    real held_z;
+    real tau;
     real t_last;
+
+    task automatic show;
+        vctl = (charge + C1 * difference) / C_SUM;
+        vz   = (charge - C2 * difference) / C_SUM;
+    endtask
 
     task automatic advance;
         real dt, d_end;
         dt = ($realtime - t_last) * 1.0e-9;
         if (dt > 0.0) begin
-            charge     = charge + held * dt;
-            d_end      = held * TAU / C2;
-            difference = d_end + (difference - d_end) * $exp(-dt / TAU);
+            charge     = charge + (held + held_z) * dt;
+            d_end      = (held / C2 - held_z / C1) * tau;
+            difference = d_end + (difference - d_end) * $exp(-dt / tau);
         end
         t_last = $realtime;
-        vctl   = (charge + C1 * difference) / C_SUM;
+        show();
     endtask
 
     initial begin
         charge     = 0.0;
         difference = 0.0;
         held       = 0.0;
+        held_z     = 0.0;
+        tau        = R1 * C1 * C2 / C_SUM;
         t_last     = 0.0;
         vctl       = 0.0;
+        vz         = 0.0;
     end
 
-    always @(current) begin
+    always @(current or current_z) begin
         advance();
-        held = current;
+        held   = current;
+        held_z = current_z;
+    end
+
+    always @(r1_scale) begin
+        advance();
+        tau = r1_scale * R1 * C1 * C2 / C_SUM;
     end
 
     // A reset's charge lands on C2 at once.
@@ -53,7 +72,7 @@ module lpf #(
         advance();
         charge     = charge + kick_charge;
         difference = difference + kick_charge / C2;
-        vctl       = (charge + C1 * difference) / C_SUM;
+        show();
     end
 
     always begin

@@ -1,4 +1,5 @@
-// Loop model of thistle-lock: doubler, PFD, pump, filter, VCO and divider, wired as the top level
+// Loop model of thistle-lock: doubler, PFD, pump, filter, VCO and divider, wired as the top level,
+// with the precharge and the gear
 `timescale 1ns/1fs
 
 module thistle_loop #(
@@ -22,8 +23,8 @@ module thistle_loop #(
     output real  vctl
 );
 
-    logic ref2x, compare, div, div4, feedback, up, dn;
-    real  current, kick_charge;
+    logic ref2x, compare, div, div4, feedback, up, dn, hold, enable, geared;
+    real  current, current_z, kick_charge, gain, r1_scale, vz;
     int   kicks;
 
     doubler #(.T_RISE_NS(T_RISE_NS), .T_FALL_NS(T_FALL_NS), .WIDTH_NS(WIDTH_NS))
@@ -33,14 +34,22 @@ module thistle_loop #(
     assign compare  = DOUBLED ? ref2x : ref_in;
     assign feedback = DOUBLED ? div : div4;
 
+    // The precharge holds the PFD reset while it charges the filter.
+    precharge u_precharge (.en(en), .vz(vz), .current(current_z), .hold(hold));
+    assign enable = en && !hold;
+
     pfd #(.T_CQ_NS(T_CQ_NS), .T_RST_NS(T_RST_NS))
-        u_pfd (.ref2x(compare), .div(feedback), .en(en), .up(up), .dn(dn));
+        u_pfd (.ref2x(compare), .div(feedback), .en(enable), .up(up), .dn(dn));
+
+    gear u_gear (.en(en), .up(up), .dn(dn), .gain(gain), .r1_scale(r1_scale), .on(geared));
 
     cp #(.SCALE(ICP_SCALE))
-        u_cp (.up(up), .dn(dn), .vctl(vctl), .current(current), .kick_charge(kick_charge), .kicks(kicks));
+        u_cp (.up(up), .dn(dn), .vctl(vctl), .gain(gain), .current(current), .kick_charge(kick_charge),
+              .kicks(kicks));
 
     lpf #(.R1(R1), .C1(C1), .C2(C2))
-        u_lpf (.current(current), .kick_charge(kick_charge), .kicks(kicks), .vctl(vctl));
+        u_lpf (.current(current), .current_z(current_z), .kick_charge(kick_charge), .kicks(kicks),
+               .r1_scale(r1_scale), .vctl(vctl), .vz(vz));
 
     vco #(.TAU_NS(TAU_VCO_NS), .GAIN(KVCO_SCALE))
         u_vco (.vctl(vctl), .ck(clkout));

@@ -139,3 +139,113 @@ def test_acquisition_is_the_first_edge_within_one_percent():
     with pytest.raises(MeasureError):
         model_bench.acquisition_ns(50e-9 + np.cumsum(np.full(50, 10e-9)), 50e-9, step)
 
+
+
+def test_phase_margin_known_answer():
+    # With C1 = 15 C2 the zero and pole sit a factor of 4 either side of 1 / sqrt(tau_z tau_p), and
+    # a loop gain of 4 / (N C_sum w^2) there puts the crossover on that point.
+    r1, c1, c2, n = 2e3, 45e-12, 3e-12, 2
+    omega = 1 / np.sqrt(r1 * c1 * r1 * c1 * c2 / (c1 + c2))
+    icp = 40e-6
+    kvco = n * (c1 + c2) * omega ** 2 / 4 / icp
+    crossover, margin = model_params.phase_margin(icp, kvco, r1, c1, c2, n)
+    assert crossover == pytest.approx(omega / (2 * np.pi), rel=1e-6)
+    assert margin == pytest.approx(np.degrees(np.arctan(4) - np.arctan(0.25)), abs=1e-6)
+    _, delayed = model_params.phase_margin(icp, kvco, r1, c1, c2, n, delay=8e-9)
+    assert delayed == pytest.approx(margin - np.degrees(omega * 8e-9), abs=1e-6)
+
+
+def test_phase_margin_of_the_plan_loop():
+    crossover, margin = model_params.phase_margin(40e-6, 600e6, 2.6e3, 49e-12, 3e-12, 2, 8e-9)
+    assert crossover == pytest.approx(4.7e6, rel=0.01)
+    assert margin == pytest.approx(49.3, abs=0.1)
+
+
+def test_phase_margin_refuses_bad_values():
+    with pytest.raises(MeasureError):
+        model_params.phase_margin(40e-6, 600e6, 2.6e3, 0.0, 3e-12, 2, 8e-9)
+    with pytest.raises(MeasureError):
+        model_params.phase_margin(40e-6, 600e6, 2.6e3, 49e-12, 3e-12, 2, -1e-9)
+    with pytest.raises(MeasureError):
+        model_params.phase_margin(1e-12, 1.0, 2.6e3, 49e-12, 3e-12, 2)
+
+
+def precharge_waveforms(v_pre=0.48, i_pre=300e-6, c1=49e-12, c2=3e-12, t_en=20e-9, t_start=0.3e-9, t_release=1e-9):
+    """EN, DONE, VZ and VCTL of a constant current into the C1 node until VZ reaches v_pre, with
+    VCTL following through R1 C2."""
+    r1, step = 2.6e3, 1e-12
+    time = np.arange(0, 200e-9, step)
+    vz, vctl = np.zeros(len(time)), np.zeros(len(time))
+    stop = None
+    for i in range(1, len(time)):
+        on = time[i] >= t_en + t_start and stop is None
+        current = i_pre if on else 0.0
+        through = (vz[i - 1] - vctl[i - 1]) / r1
+        vz[i] = vz[i - 1] + (current - through) / c1 * step
+        vctl[i] = vctl[i - 1] + through / c2 * step
+        if on and vz[i] >= v_pre:
+            stop = time[i]
+    en = np.where(time >= t_en, 1.2, 0.0)
+    done = np.where(time >= stop + t_release, 1.2, 0.0)
+    return time, en, done, vz, vctl, stop
+
+
+def test_precharge_values_known_answer():
+    time, en, done, vz, vctl, stop = precharge_waveforms()
+    found = model_params.precharge_values(time, en, done, vz, vctl, 49e-12, 3e-12, 0.6)
+    assert found["v_pre"] == pytest.approx(0.48, abs=1e-3)
+    assert found["i_pre"] == pytest.approx(300e-6, rel=0.01)
+    assert found["t_start_ns"] == pytest.approx(0.3, abs=0.01)
+    assert found["t_release_ns"] == pytest.approx(1.0, abs=0.01)
+    assert found["release_ns"] == pytest.approx((stop + 1e-9 - 20e-9) * 1e9, abs=0.01)
+
+
+def test_precharge_values_refuse_a_missing_done():
+    time, en, done, vz, vctl, _ = precharge_waveforms()
+    with pytest.raises(MeasureError):
+        model_params.precharge_values(time, en, np.zeros(len(time)), vz, vctl, 49e-12, 3e-12, 0.6)
+    with pytest.raises(MeasureError):
+        model_params.precharge_values(time, np.zeros(len(time)), done, vz, vctl, 49e-12, 3e-12, 0.6)
+    with pytest.raises(MeasureError):
+        model_params.precharge_values(time, en, done, np.zeros(len(time)), np.zeros(len(time)), 49e-12, 3e-12, 0.6)
+
+
+def test_read_params(tmp_path):
+    names = ["T_RISE_NS", "T_FALL_NS", "WIDTH_NS", "T_CQ_NS", "T_RST_NS", "T_DIV_NS", "R1", "C1", "C2", "TAU_VCO_NS"]
+    text = "// header\n" + "".join(f"localparam real {name} = {index + 1.5:g};\n" for index, name in enumerate(names))
+    params = model_bench.read_params(write(tmp_path / "p.svh", text))
+    assert params["R1"] == 7.5 and params["TAU_VCO_NS"] == 10.5
+    with pytest.raises(MeasureError):
+        model_bench.read_params(write(tmp_path / "q.svh", text.replace("localparam real R1", "localparam R1")))
+    with pytest.raises(MeasureError):
+        model_bench.read_params(write(tmp_path / "r.svh", text.replace("localparam real C2 = 9.5;\n", "")))
+    with pytest.raises(MeasureError):
+        model_bench.read_params(tmp_path / "missing.svh")
+
+
+def test_voltage_and_frequency_from_the_vco_table():
+    table = [(0.3, 0.0), (0.4, 50e6), (0.5, 117e6), (0.6, 190e6)]
+    assert model_bench.voltage_at(table, 100e6) == pytest.approx(0.4 + 0.1 * 50 / 67)
+    assert model_bench.frequency_at(table, model_bench.voltage_at(table, 100e6)) == pytest.approx(100e6)
+    with pytest.raises(MeasureError):
+        model_bench.voltage_at(table, 200e6)
+
+
+def test_sweep_figures_pick_the_worst_in_either_order():
+    runs = [{"lock_ns": 300, "tie_pp_ps": 140}, {"lock_ns": 420, "tie_pp_ps": 151}, {"lock_ns": 330, "tie_pp_ps": 149}]
+    for order in (runs, runs[::-1]):
+        found = model_bench.sweep_figures(300, order)
+        assert found["lock_worst_ns"] == 420
+        assert found["lock_spread_pct"] == pytest.approx(40)
+        assert found["tie_fail_pct"] == pytest.approx(100 / 3)
+    with pytest.raises(MeasureError):
+        model_bench.sweep_figures(300, [])
+
+
+def test_step_response_with_every_edge_in_the_band():
+    # A loop that is already on the new reference after the step settles at its first edge.
+    ref = np.arange(20e-9, 6000e-9, 32e-9)
+    out = np.arange(21e-9, 6000e-9, 8e-9)
+    settle, peak = model_bench.step_response(ref, out, {"step": 3000e-9, "end": 6000e-9})
+    assert settle == pytest.approx((out[out >= 3000e-9][0] - 3000e-9) * 1e9)
+    assert peak == pytest.approx(0, abs=1e-3)
