@@ -73,7 +73,7 @@ xdc1 dn_gate VSS dn2 VDDA sg13_lv_pmos w=2u l=0.13u         $ always-on pass gat
 xdc0 dn_gate VDDA dn2 VSS sg13_lv_nmos w=1u l=0.13u
 
 * filter discharge
-xen1 enb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xen1 enb EN VDDA VDDA sg13_lv_pmos w=0.5u l=1u              $ weak pull-up, delays xdis 0.28 to 0.56 ns after EN falls
 xen0 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xdis VCTL enb VSS VSS sg13_lv_nmos w=2u l=0.5u              $ about 1.2 kOhm on, long channel for low leakage
 

@@ -44,7 +44,7 @@ in this project, or says plainly that nothing covers it yet.
        benches at the PLL's own loads.
      - model bench at every corner (rows model_lock_time, model_lock_time_corners and the goal
        model_lock_error_pct against the pll bench): it prints the lock time with Icp and Kvco each moved
-       by 5% either way, and the spread of the five (lock_spread_pct). Its parameters come from block
+       by 5% either way, and the spread of the five (lock_gain_spread_pct). Its parameters come from block
        simulations at the PLL's loads with the core extracted.
    * - DR-4
      - The slew estimate used the full pump current up to lock. Once the VCO runs, the average pump output
@@ -122,5 +122,95 @@ in this project, or says plainly that nothing covers it yet.
      - no row; questions the lock-time benefit of the doubler with this filter
      - None in this version. Turning the wider loop into lock time needs a filter or pump sized for it,
        or an acquisition aid, which is an architecture change and needs its own review.
-     - model bench at every corner (lock_no_doubler_ns and acquisition_no_doubler_ns beside lock_ns and
-       acquisition_ns). Not repeated on transistors.
+     - model bench at every corner (lock_no_doubler_ns and acquisition_no_doubler_ns beside lock_v1_ns).
+       Repeated on transistors at typ in both modes by make compare-doubler (datasheet, "Without the
+       doubler"). The fast-lock mode below is the acquisition aid.
+
+Second review: fast lock
+------------------------
+
+The fast-lock plan (a precharge of the filter, a gear shift, or both, chosen with the loop model) was
+read by one reviewer across the whole design, by hand and with a small behavioural loop. Five faults
+were shown. The precharge was built and the gear was not (doc/fast_lock.md), which settles FL-2 and
+FL-3 by construction. R4 to R6 come from the review of the previous landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL-1
+     - An aid that ends before the lock instant still lets the phase enter the 150 ps band on version
+       1's slow pole, moving about 13 ps an edge, so the first edge inside the band carries 137 to
+       150 ps whatever the aid did. An edge within the settled excursion of 150 ps fails.
+     - risks tie_pp
+     - tie_pp is carried at risk, with no tighter budget. The phase step into the band (v, printed as
+       lock_step_ps) and the residue are printed at every corner and crossing, and the model sweeps
+       the EN instant. The precharge raised v from 3 to 15 ps (version 1, model) to 15 to 31 ps, not
+       enough to take tie_pp clear of the band. Still open as a risk: see the datasheet's fast-lock
+       table for tie_pp at each corner.
+     - pll bench at every corner (tie_pp_ps, lock_step_ps, lock_residue_ps) and at the eight crossings
+       (make crossings); model bench at every corner (tie_fail_pct over 8 EN instants times V_PRE
+       -20, 0 and +20 mV).
+   * - FL-2
+     - A gear ended by a count cannot end before lock at every corner, and a count long enough for
+       the slow corner ends after lock at the others. During acquisition UP is on at every DIV fall,
+       so switching at a DIV fall is not idle either.
+     - blocks the lock budget
+     - No gear is built. The precharge ends on a detector, its own comparator at V_PRE, and a count
+       of 12 reference cycles serves only as a time-out. The charge switch changes state only while
+       the controller holds the PFD reset, so both pump switches are off, and never while EN is low.
+     - logic bench (tb/fast_lock_tb.sv, row logic_bench): the detector, the time-out, EN low and TM_EN
+       during the precharge, FASTLOCK low, and open high whenever pre is high and pre_done low. The
+       planted fault fast_lock_timeout_width (a time-out that never ends the aid) must fail
+       logic_bench. pll bench at every corner and crossing.
+   * - FL-3
+     - R1 scaled by 1/sqrt(K) keeps the damping but not the margin, because the PFD's 8 ns sampling
+       delay stays. At Kvco 839 MHz/V the margin falls to 36 degrees at K = 2.
+     - risks tie_pp
+     - No gear is built. The model shows that version 1 itself has only 39 to 43 degrees at 839 MHz/V
+       with the pumps of 42 to 46 uA, so no K above 1 keeps 40 degrees there with R1 alone
+       (doc/fast_lock.md). The precharge does not change the loop's gain or filter.
+     - model bench at every corner (v1_margin_deg and gear_margin_deg, the PFD's half-period delay
+       counted).
+   * - FL-4
+     - The aided lock time jumps by one cycle slip as the precharge voltage moves, 16% over 5 mV at
+       typ, so the 15% model agreement hangs on a few mV.
+     - risks model_lock_time
+     - The precharge fraction 0.85 sits on a plateau: between 0.75 and 0.9 the worst lock over the EN
+       instants moves by under 30 ns at every corner, and at the pll bench's instant the lock moves
+       about 4 ns a mV. V_PRE, the charge current and the release delay come from a block simulation
+       of the precharge cell at each corner.
+     - model bench at every corner (lock_worst_ns, lock_spread_pct over 8 EN instants times V_PRE -20,
+       0 and +20 mV), and the goal model_lock_error_pct at typ.
+   * - FL-5
+     - A FASTLOCK-low pll run at each corner plus the divider bench and the controller's bench push CI
+       past its 30-minute aim.
+     - degrades the CI budget
+     - Only FASTLOCK high runs in CI, and the pll run ends at 1.8 us (lock, the 0.5 us window, the
+       settled tail). FASTLOCK low is `make sim FASTLOCK=0`, recorded in the datasheet.
+     - .ci/run timed in a clean clone (README).
+   * - R4
+     - Nothing checked the divider's upper toggle limit, and an aid that overshoots the VCO past it
+       stalls the loop.
+     - risks lock
+     - None needed: div2 toggles at 1.5 times the VCO's frequency with VCTL at VDDA at every corner.
+     - div2 bench (benches/div2_toggle.sp, row div2_toggle) at every corner, also at 10 MHz.
+   * - R5
+     - `make sim` printed signoff's "met on the schematic" for every row while the core was simulated
+       extracted, and the post's source line never reached the console.
+     - degrades the record
+     - `make sim` and `make testmode` print every figure of the run again, then one line naming the
+       blocks that were extracted and those on their schematics (measure/show.py).
+     - tests/test_show.py and tests/test_post.py.
+   * - R6
+     - `make testmode` had no TM_HI, so the tester's second measurement (0.75 V, PASS at 77 counts)
+       could not be run from make.
+     - degrades the test
+     - `make testmode VCTL=0.75 TM_HI=1` runs it, and the testmode post prints COUNT, DONE and PASS
+       beside the count error.
+     - make testmode VCTL=0.75 TM_HI=1 at typ: count 153 against 153.10, DONE 1, PASS 1.

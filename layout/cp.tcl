@@ -191,7 +191,9 @@ track_m2 [lindex $t_psrc 1] [drain_x 0.0 $l_src] -0.3
 set l_sw 0.13
 place_fet xp3w sg13_lv_pmos 1.5 $l_sw 1 -0.9 $cy_psw top
 place_fet xpsw sg13_lv_pmos 3 $l_sw 2 2.0 $cy_psw top
-place_fet xen1 sg13_lv_pmos 1 $l_sw 1 5.6 $cy_psw top
+# The discharge inverter's pull-up is long so that xdis turns on late when EN falls.
+set w_en1 0.5; set l_en1 1
+place_fet xen1 sg13_lv_pmos $w_en1 $l_en1 1 5.6 $cy_psw top
 
 # PMOS cascodes
 # Gates at the bottom on one pcasc strip, drains and sources up into the channel.
@@ -212,14 +214,14 @@ proc to_p1 {x y_from k} { strip $x $y_from [p1 $k]; via12 $x [p1 $k] }
 
 set bot_sw15 [body_bottom $cy_psw 1.5]
 set bot_sw3 [body_bottom $cy_psw 3]
-set bot_sw1 [body_bottom $cy_psw 1]
+set bot_en1 [body_bottom $cy_psw $w_en1]
 set top_cas5 [body_top $cy_pcas 5]
 set top_cas2 [body_top $cy_pcas 2]
 
 track_m2 [p1 $k_vdda] $x_tie_left $x_tie_right
 via12 $x_tie_left [p1 $k_vdda]
 via12 $x_tie_right [p1 $k_vdda]
-to_p1 [source_x 5.6 $l_sw] $bot_sw1 $k_vdda
+to_p1 [source_x 5.6 $l_en1] $bot_en1 $k_vdda
 to_p1 [source_x -7.6 1] $top_cas2 $k_vdda
 
 to_p1 [contact_x 2.0 $l_sw 2 1] $bot_sw3 $k_upsrc
@@ -228,8 +230,8 @@ track_m2 [p1 $k_upsrc] 2.0 2.0
 to_p1 [source_x -0.9 $l_sw] $bot_sw15 $k_p3a
 track_m2 [p1 $k_p3a] [source_x -0.9 $l_sw] -0.3
 
-to_p1 [drain_x 5.6 $l_sw] $bot_sw1 $k_enb
-track_m2 [p1 $k_enb] [drain_x 5.6 $l_sw] 6.2
+to_p1 [drain_x 5.6 $l_en1] $bot_en1 $k_enb
+track_m2 [p1 $k_enb] [drain_x 5.6 $l_en1] 6.2
 
 foreach k {0 2} { to_p1 [contact_x 2.0 $l_sw 2 $k] $bot_sw3 $k_upcasc }
 foreach k {1 3} { to_p1 [contact_x 2.0 $l_cas 4 $k] $top_cas5 $k_upcasc }
@@ -430,7 +432,7 @@ via13 -4.2 $y_nw_gate h
 column -4.2 [p1 $k_vdda] $y_nw_gate
 
 # EN into its inverter, enb to the discharge switch
-set y_en_top [pad_y $cy_psw 1 top]
+set y_en_top [pad_y $cy_psw $w_en1 top]
 wire_m1 5.47 $y_en_top 5.73 -7.6
 via13 5.6 -7.65
 set y_en_bot [pad_y $cy_nsw 0.5 bot]

@@ -213,8 +213,8 @@ The precharge is a current I_PRE into VZ from T_START after EN's rise until VZ r
 PFD is released T_RELEASE after that. The model bench reads all four from a block simulation of the
 precharge cell at the corner, with the pump's IBVCO and EN discharge, the filter and the VCO attached
 (V_PRE is VZ where the current into the filter falls below half its peak). A time-out releases the
-PFD 480 ns after EN if VZ never gets there, as the controller's 12 reference cycles after its reset
-synchroniser do. The filter takes current into either node, and its update is exact for constant
+PFD 480 ns after EN if VZ never gets there. The controller's time-out ends the aid a little
+earlier, at the 14th REFBUF edge after EN (416 to 448 ns), which no model run reaches. The filter takes current into either node, and its update is exact for constant
 currents, as before.
 
 The gear multiplies the pump's current and reset charge by K and divides R1 by sqrt(K) from EN's
@@ -235,7 +235,6 @@ The model bench runs its lock case with the precharge, as the pll bench runs wit
 | lock_no_doubler_ns, lock_no_doubler_fast_ns | the loop without the doubler, version 1 and with the precharge |
 | v1_margin_deg, gear_margin_deg | phase margin with the sampling delay, version 1 and K = 2, Kvco of the corner |
 | v_pre, precharge_fraction, i_pre_ua, pre_start_ns, pre_release_ns, pre_done_ns | the precharge as the block simulation gives it |
-| precharge_from_block | 1 when V_PRE and the charge come from the precharge cell, 0 when the netlist has no such cell and V_PRE is read from the VCO table at 0.85 |
 
 ## Where the figures come from
 
