@@ -33,15 +33,19 @@ build/layout/%.gds: layout/%.tcl layout/rppd_extblock.py
 
 # The pll bench carries exactly 20 mV p-p of ripple on VDDD, so other values are refused. signoff
 # judges a row "on the schematic" while any block of its bench is undrawn, so every figure is
-# printed again with the blocks that were extracted and those on their schematics.
+# printed again with the blocks that were extracted and those on their schematics. signoff sim
+# exits non-zero where a row is missed (the 800 ns row with FASTLOCK=0, for one); the figures are
+# printed then too, and make still ends with signoff's status.
 sim: all
 	@test "$(RIPPLE)" = "20mV" || { echo "make sim: the pll bench runs with RIPPLE=20mV only"; exit 2; }
-	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER) --at fastlock=$(FASTLOCK) --out build/sim/pll-$(CORNER)-fastlock$(FASTLOCK)
-	@$(PYTHON) -m measure.show build/sim/pll-$(CORNER)-fastlock$(FASTLOCK) pll
+	@status=0; \
+	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER) --at fastlock=$(FASTLOCK) --out build/sim/pll-$(CORNER)-fastlock$(FASTLOCK) || status=$$?; \
+	$(PYTHON) -m measure.show build/sim/pll-$(CORNER)-fastlock$(FASTLOCK) pll && exit $$status
 
 testmode: all
-	signoff sim signoff/thistle_lock.toml testmode --corner $(CORNER) --at vctl_pin=$(VCTL) --at tm_hi=$(TM_HI) --out build/sim/testmode-$(CORNER)-$(VCTL)-$(TM_HI)
-	@$(PYTHON) -m measure.show build/sim/testmode-$(CORNER)-$(VCTL)-$(TM_HI) testmode
+	@status=0; \
+	signoff sim signoff/thistle_lock.toml testmode --corner $(CORNER) --at vctl_pin=$(VCTL) --at tm_hi=$(TM_HI) --out build/sim/testmode-$(CORNER)-$(VCTL)-$(TM_HI) || status=$$?; \
+	$(PYTHON) -m measure.show build/sim/testmode-$(CORNER)-$(VCTL)-$(TM_HI) testmode && exit $$status
 
 test: pytest rules signoff pending
 
@@ -76,17 +80,19 @@ model-compare: all
 	@$(PYTHON) -m measure.model_compare build/compare/model build/compare/pll $(CORNER)
 
 # The pll bench with and without the doubler at typ in both modes, beside the loop model's four
-# lock times, run once by hand, never by CI.
+# lock times, run once by hand, never by CI. signoff sim exits non-zero where a row is missed (the
+# 800 ns row with FASTLOCK low, for one), so its exit status is not the test here: measure.compare_doubler
+# fails on any run that left no figures.
 COMPARE := build/compare-doubler
 compare-doubler: all
-	@rm -rf $(COMPARE)
+	@rm -rf $(COMPARE) && mkdir -p $(COMPARE)
 	@set -e; pids=""; \
 	for mode in 1 0; do \
 	  signoff sim signoff/thistle_lock.toml pll --corner typ --at fastlock=$$mode --out $(COMPARE)/pll-$$mode >$(COMPARE)-pll-$$mode.log 2>&1 & pids="$$pids $$!"; \
 	  signoff sim signoff/runs/compare_doubler.toml pll_no_doubler --corner typ --at fastlock=$$mode --out $(COMPARE)/single-$$mode >$(COMPARE)-single-$$mode.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff sim signoff/thistle_lock.toml model --corner typ --out $(COMPARE)/model >$(COMPARE)-model.log 2>&1 & pids="$$pids $$!"; \
-	for pid in $$pids; do wait $$pid || { echo "make compare-doubler: a run failed; see $(COMPARE)-*.log"; exit 1; }; done
+	for pid in $$pids; do wait $$pid || echo "make compare-doubler: a run missed a row or failed; see $(COMPARE)-*.log"; done
 	@$(PYTHON) -m measure.compare_doubler $(COMPARE)
 
 # The whole circuit through a test-mode measurement and back, run once by hand, never by CI.

@@ -29,7 +29,7 @@ class Corner:
         self.source = source
         self.folder = Path(work) / self.name
         self.folder.mkdir(parents=True, exist_ok=True)
-        for name in ("loop_params.svh", "pump.table", "vco.table"):
+        for name in ("loop_params.svh", "pump.table", "vco.table", "kick.table"):
             if not (source / name).is_file():
                 raise MeasureError(f"{source}: no {name}")
             shutil.copy(source / name, self.folder / name)

@@ -12,7 +12,7 @@ import numpy as np
 from . import MeasureError, edges, model_params, pll, raw
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ["doubler.sv", "pfd.sv", "cp.sv", "lpf.sv", "vco.sv", "div2.sv", "precharge.sv", "gear.sv",
+MODEL_SOURCES = ["doubler.sv", "pfd.sv", "cp.sv", "lpf.sv", "vco.sv", "div2.sv", "precharge.sv", "gear.sv", "bias_kick.sv",
                  "thistle_loop.sv", "lock_tb.sv"]
 
 COMPARISON = 16e-9
@@ -26,8 +26,11 @@ MIDDLE_LEVEL = 0.55
 MATCH_RANGE = (0.35, 0.75)
 
 # VCTL levels of the VCO deck and how long each is held; the slow points need long windows.
-VCO_LEVELS = [(0.30, 250e-9), (0.35, 250e-9), (0.40, 150e-9), (0.45, 80e-9), (0.50, 80e-9),
-              (0.55, 80e-9), (0.60, 80e-9), (0.65, 80e-9), (0.75, 80e-9), (0.90, 80e-9),
+# Around the lock voltages (0.51 to 0.54 V over the corners) the points are 25 mV apart, since a
+# millivolt of VCTL there moves the phase by about 50 ps a period.
+VCO_LEVELS = [(0.30, 250e-9), (0.35, 250e-9), (0.40, 150e-9), (0.45, 80e-9), (0.475, 80e-9),
+              (0.50, 80e-9), (0.525, 80e-9), (0.55, 80e-9), (0.575, 80e-9), (0.60, 80e-9), (0.65, 80e-9),
+              (0.75, 80e-9), (0.90, 80e-9),
               (1.05, 80e-9), ("vdda", 80e-9)]
 VCO_SETTLE = 20e-9
 STEP_FROM, STEP_TO, STEP_HOLD = 0.50, 0.55, 100e-9
@@ -53,8 +56,11 @@ PRECHARGE_FRACTION = 0.85
 PRECHARGE_CURRENT = 300e-6
 PRECHARGE_START_NS = 0.2
 PRECHARGE_RELEASE_NS = 1.0
-PRECHARGE_STOP = 400e-9
 PRECHARGE_EN = 20e-9
+# The request falls 400 ns after EN, when the filter has long been charged at every corner (DONE
+# comes 150 to 250 ns after EN), and the run goes on until the VCO's bias has settled again.
+PRECHARGE_FALL = 420e-9
+PRECHARGE_STOP = 780e-9
 
 # Phase margins: the gear of the study, the PFD's half-period sampling delay, and the highest Kvco
 GEAR_K = 2.0
@@ -179,7 +185,11 @@ echo "high_b = $&high_b"
 
 
 PRECHARGE_DECK = """\
-* model bench: precharge of the filter from EN, with the pump, filter and vco attached
+* model bench: precharge of the filter from EN, with the pump, filter, vco and divider attached. The
+* ring starts here from standstill as it does in the pll bench, so the deck also gives the VCTL of its
+* first edge and the divider's state at power-up. PRE then falls, as the controller drops it after
+* DONE, and the VCO's frequency at a steady VCTL gives the kick that the block's turn-off leaves on
+* the VCO's bias.
 .include {header}
 .include {netlist}
 
@@ -188,24 +198,26 @@ vddd vddd 0 {{vdd}}
 vidle idle 0 0
 ven ensrc 0 pwl(0 0 {en:.4e} 0 {en_top:.4e} {{vdd}})
 ren ensrc en 1k
-vpre presrc 0 pwl(0 0 {pre:.4e} 0 {pre_top:.4e} {{vdd}})
+vpre presrc 0 pwl(0 0 {pre:.4e} 0 {pre_top:.4e} {{vdd}} {fall:.4e} {{vdd}} {fall_end:.4e} 0)
 rpre presrc pre 1k
 ib ibias 0 10u
 xcp idle idle en ibias ibvco vctl vdda 0 cp
 xlpf vctl vz 0 lpf
 xvco vctl ibvco ck clkout vdda 0 vco
 xpre pre en ibvco vz done vddd vdda 0 precharge
+xdiv2 ck div vddd 0 div2
 xcw5 vctl 0 cparasitic c=10f
 xcw6 ibvco 0 cparasitic c=5f
 xcw7 vz 0 cparasitic c=10f
 xcw8 done 0 cparasitic c=5f
+xcw9 div 0 cparasitic c=5f
 cout clkout 0 50f
 
-.save v(en) v(done) v(vz) v(vctl)
+.save v(en) v(done) v(vz) v(vctl) v(ck) v(div)
 .control
 set filetype=binary
 tran 20p {stop:.4e}
-write precharge.raw time v(en) v(done) v(vz) v(vctl)
+write precharge.raw time v(en) v(done) v(vz) v(vctl) v(ck) v(div)
 .endc
 .end
 """
@@ -426,15 +438,27 @@ class Bench:
     def has_precharge(self):
         return re.search(r"(?im)^\s*\.subckt\s+precharge\s", Path(self.netlist).read_text()) is not None
 
-    def precharge(self, c1, c2):
-        """V_PRE, the charge current, and the delays from EN to the charge and from its end to DONE."""
+    def precharge(self, c1, c2, vco_table):
+        """V_PRE, the charge current, and the delays from EN to the charge and from its end to DONE;
+        the VCTL of the ring's first edge and the divider's state at power-up; and the table of the
+        bias kick that the block's turn-off leaves on the VCO's input."""
         text = PRECHARGE_DECK.format(header=self.header, netlist=self.netlist, en=PRECHARGE_EN,
                                      en_top=PRECHARGE_EN + 100e-12, pre=PRECHARGE_EN + 0.5e-9,
-                                     pre_top=PRECHARGE_EN + 0.6e-9, stop=PRECHARGE_STOP)
+                                     pre_top=PRECHARGE_EN + 0.6e-9, fall=PRECHARGE_FALL,
+                                     fall_end=PRECHARGE_FALL + 100e-12, stop=PRECHARGE_STOP)
         self.spice("precharge", text)
         data = raw.read(self.folder / "precharge.raw")
-        return model_params.precharge_values(data.time, data.vector("en"), data.vector("done"),
-                                             data.vector("vz"), data.vector("vctl"), c1, c2, self.vdd / 2)
+        time, vctl = data.time, data.vector("vctl")
+        values = model_params.precharge_values(time, data.vector("en"), data.vector("done"),
+                                               data.vector("vz"), vctl, c1, c2, self.vdd / 2)
+        values.update(model_params.ring_start(time, data.vector("en"), data.vector("ck"), data.vector("div"),
+                                              vctl, self.vdda / 2, self.vdd / 2))
+        if values["release_ns"] * 1e-9 + PRECHARGE_EN > PRECHARGE_FALL - 100e-9:
+            raise MeasureError("precharge: DONE comes less than 100 ns before the request falls")
+        level = float(vctl[-1])
+        kick = model_params.bias_kick(time, data.vector("ck"), vctl, PRECHARGE_FALL, slope_at(vco_table, level),
+                                      self.vdda / 2)
+        return values, kick
 
     # filter
 
@@ -474,7 +498,8 @@ class Model:
         target = self.build(icp, kvco, doubled)
         edges_file = self.folder / f"{name}.edges"
         command = ["vvp", "-n", str(target), f"+edges={edges_file}", "+pump_table=pump.table",
-                   "+vco_table=vco.table"] + [f"+{key}={value}" for key, value in plusargs.items()]
+                   "+vco_table=vco.table", "+kick_table=kick.table"]
+        command += [f"+{key}={value}" for key, value in plusargs.items()]
         result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
         if result.returncode != 0 or "FATAL" in result.stdout.upper() or not edges_file.exists():
             raise MeasureError(f"the loop model failed on {name}: {(result.stdout + result.stderr).strip()[-400:]}")
@@ -504,7 +529,7 @@ def read_params(path):
             raise MeasureError(f"{path}: unreadable line {line!r}")
         params[found[1]] = float(found[2])
     missing = {"T_RISE_NS", "T_FALL_NS", "WIDTH_NS", "T_CQ_NS", "T_RST_NS", "T_DIV_NS", "R1", "C1", "C2",
-               "TAU_VCO_NS"} - set(params)
+               "TAU_VCO_NS", "V_RING_START", "DIV_START"} - set(params)
     if missing:
         raise MeasureError(f"{path}: no {', '.join(sorted(missing))}")
     return params
@@ -590,6 +615,14 @@ def voltage_at(table, target):
         if f0 <= target <= f1 and f1 > f0:
             return v0 + (v1 - v0) * (target - f0) / (f1 - f0)
     raise MeasureError(f"the VCO table never reaches {target / 1e6:.1f} MHz")
+
+
+def slope_at(table, volts):
+    """Slope (Hz/V) of the VCO table's segment that holds volts."""
+    volts_list = [row[0] for row in table]
+    index = int(np.clip(np.searchsorted(volts_list, volts) - 1, 0, len(table) - 2))
+    (v0, f0), (v1, f1) = table[index], table[index + 1]
+    return (f1 - f0) / (v1 - v0)
 
 
 def frequency_at(table, volts):
@@ -720,19 +753,21 @@ def main():
     def other_blocks():
         vco = bench.vco()
         filter_values = bench.filter()
-        precharge = bench.precharge(filter_values[1], filter_values[2])
+        precharge = bench.precharge(filter_values[1], filter_values[2], vco[0])
         return vco, filter_values, precharge
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         other_job = pool.submit(other_blocks)
         pump_table, timing = bench.pump()
-        (vco_table, tau, t_div), (r1, c1, c2), precharge = other_job.result()
+        (vco_table, tau, t_div), (r1, c1, c2), (precharge, kick) = other_job.result()
 
     (folder / "precharge.txt").write_text("".join(f"{name} {precharge[name]:.6g}\n" for name in PRECHARGE_KEYS))
     (folder / "pump.table").write_text("".join(f"{v:.4f} {a:.6e} {b:.6e} {q:.6e}\n" for v, a, b, q in pump_table))
     (folder / "vco.table").write_text("".join(f"{v:.4f} {f:.6e}\n" for v, f in vco_table))
+    (folder / "kick.table").write_text("".join(f"{t:.1f} {v:.6e}\n" for t, v in kick))
     params = dict(timing)
-    params.update({"T_DIV_NS": t_div * 1e9, "R1": r1, "C1": c1, "C2": c2, "TAU_VCO_NS": tau * 1e9})
+    params.update({"T_DIV_NS": t_div * 1e9, "R1": r1, "C1": c1, "C2": c2, "TAU_VCO_NS": tau * 1e9,
+                   "V_RING_START": precharge["v_ring_start"], "DIV_START": precharge["div_start"]})
     model = Model(folder, params)
 
     values = loop_values(model, pump_table, vco_table, precharge)
@@ -759,6 +794,8 @@ def main():
         "i_pre_ua": precharge["i_pre"] * 1e6,
         "pre_start_ns": precharge["t_start_ns"],
         "pre_release_ns": precharge["t_release_ns"],
+        "v_ring_start": precharge["v_ring_start"],
+        "div_start": precharge["div_start"],
     })
     values["pre_done_ns"] = precharge["release_ns"]
     for name, value in values.items():

@@ -184,3 +184,48 @@ def precharge_values(time, en, done, vz, vctl, c1, c2, threshold):
     return {"v_pre": float(np.interp(t_stop, time, vz)), "i_pre": float(i_pre),
             "t_start_ns": float(t_start - t_en) * 1e9, "t_release_ns": float(t_done - t_stop) * 1e9,
             "release_ns": float(t_done - t_en) * 1e9, "v_final": float(vctl[-1])}
+
+
+def ring_start(time, en, ck, div, vctl, ck_threshold, div_threshold):
+    """VCTL at the ring's first CK rise after EN, and the divider's state at power-up (1 where DIV
+    first rises on the second CK rise, 0 where on the first), from a simulation in which the ring
+    starts from standstill."""
+    time = np.asarray(time, dtype=float)
+    rises = edges.rising(time, en, div_threshold)
+    if len(rises) == 0:
+        raise MeasureError("ring start: EN never rises")
+    ck_rises = edges.rising(time, ck, ck_threshold)
+    ck_rises = ck_rises[ck_rises > rises[0]]
+    div_rises = edges.rising(time, div, div_threshold)
+    div_rises = div_rises[div_rises > rises[0]]
+    if len(ck_rises) == 0 or len(div_rises) == 0:
+        raise MeasureError("ring start: the ring or the divider never rises after EN")
+    before = int(np.count_nonzero(ck_rises <= div_rises[0]))
+    if before not in (1, 2):
+        raise MeasureError(f"ring start: DIV first rises after {before} CK rises, not one or two")
+    return {"v_ring_start": float(np.interp(ck_rises[0], time, vctl)), "div_start": float(before - 1)}
+
+
+
+def bias_kick(time, ck, vctl, t_fall, kvco, ck_threshold, step=5e-9, length=300e-9, tail=50e-9):
+    """The VCO's input offset (V) against the time since the precharge request fell, at steps of
+    step over length: each CK period's frequency less the mean of the last tail of the run, less
+    what the change of VCTL over the period explains, over kvco (Hz/V). The run has to last
+    length + tail after t_fall, with VCTL steady, so the offset is the bias filters' alone."""
+    time = np.asarray(time, dtype=float)
+    vctl = np.asarray(vctl, dtype=float)
+    if time[-1] < t_fall + length + tail:
+        raise MeasureError("bias kick: the run ends too soon after the request falls")
+    rises = edges.rising(time, ck, ck_threshold)
+    rises = rises[rises >= t_fall - 4 * step]
+    if len(rises) < 10:
+        raise MeasureError(f"bias kick: {len(rises)} CK rises after the request falls, too few")
+    middle = (rises[:-1] + rises[1:]) / 2
+    frequency = 1 / np.diff(rises)
+    level = np.array([np.mean(vctl[(time >= a) & (time <= b)]) for a, b in zip(rises[:-1], rises[1:])])
+    last = middle >= time[-1] - tail
+    if np.count_nonzero(last) < 3:
+        raise MeasureError("bias kick: too few CK periods at the end of the run")
+    offset = (frequency - frequency[last].mean()) / kvco - (level - level[last].mean())
+    after = np.arange(0.0, length + step / 2, step)
+    return [(float(t * 1e9), float(np.interp(t_fall + t, middle, offset))) for t in after]

@@ -26,6 +26,7 @@ module lock_tb;
         .T_RISE_NS(T_RISE_NS), .T_FALL_NS(T_FALL_NS), .WIDTH_NS(WIDTH_NS),
         .T_CQ_NS(T_CQ_NS), .T_RST_NS(T_RST_NS), .T_DIV_NS(T_DIV_NS),
         .R1(R1), .C1(C1), .C2(C2), .TAU_VCO_NS(TAU_VCO_NS),
+        .V_RING_START(V_RING_START), .DIV_START(DIV_START),
         .ICP_SCALE(ICP_SCALE), .KVCO_SCALE(KVCO_SCALE), .DOUBLED(DOUBLED)
     ) u_loop (.ref_in(ref_in), .en(en), .clkout(clkout), .vctl(vctl));
 

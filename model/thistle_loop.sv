@@ -13,6 +13,8 @@ module thistle_loop #(
     parameter real   C1         = 49e-12,
     parameter real   C2         = 3e-12,
     parameter real   TAU_VCO_NS = 1.0,
+    parameter real   V_RING_START = 0.0,
+    parameter real   DIV_START  = 0.0,
     parameter real   ICP_SCALE  = 1.0,
     parameter real   KVCO_SCALE = 1.0,
     parameter bit    DOUBLED    = 1'b1
@@ -23,8 +25,8 @@ module thistle_loop #(
     output real  vctl
 );
 
-    logic ref2x, compare, div, div4, feedback, up, dn, hold, enable, geared;
-    real  current, current_z, kick_charge, gain, r1_scale, vz;
+    logic ref2x, compare, div, div4, feedback, up, dn, hold, enable, geared, pre_end;
+    real  current, current_z, kick_charge, gain, r1_scale, vz, bias_offset, vctl_ring;
     int   kicks;
 
     doubler #(.T_RISE_NS(T_RISE_NS), .T_FALL_NS(T_FALL_NS), .WIDTH_NS(WIDTH_NS))
@@ -37,6 +39,25 @@ module thistle_loop #(
     // The precharge holds the PFD reset while it charges the filter.
     precharge u_precharge (.en(en), .vz(vz), .current(current_z), .hold(hold));
     assign enable = en && !hold;
+
+    // The controller ends the precharge request at the third REF rise after DONE (two synchroniser
+    // flops, then its own), and the block's turn-off kicks the VCO's bias.
+    initial pre_end = 1'b0;
+
+    always @(negedge hold) begin : request
+        if (en) begin
+            repeat (3) @(posedge ref_in);
+            pre_end = 1'b1;
+        end
+    end
+
+    always @(negedge en) begin
+        disable request;
+        pre_end = 1'b0;
+    end
+
+    bias_kick u_kick (.start(pre_end), .offset(bias_offset));
+    assign vctl_ring = vctl + bias_offset;
 
     pfd #(.T_CQ_NS(T_CQ_NS), .T_RST_NS(T_RST_NS))
         u_pfd (.ref2x(compare), .div(feedback), .en(enable), .up(up), .dn(dn));
@@ -51,10 +72,12 @@ module thistle_loop #(
         u_lpf (.current(current), .current_z(current_z), .kick_charge(kick_charge), .kicks(kicks),
                .r1_scale(r1_scale), .vctl(vctl), .vz(vz));
 
-    vco #(.TAU_NS(TAU_VCO_NS), .GAIN(KVCO_SCALE))
-        u_vco (.vctl(vctl), .ck(clkout));
+    vco #(.TAU_NS(TAU_VCO_NS), .GAIN(KVCO_SCALE), .V_START(V_RING_START))
+        u_vco (.vctl(vctl_ring), .ck(clkout));
 
-    div2 #(.T_CQ_NS(T_DIV_NS)) u_div (.ck(clkout), .div(div));
+    // The divider starts in the state that its cell takes at power-up with CK low. The second stage
+    // of the loop without the doubler has no such figure and starts low.
+    div2 #(.T_CQ_NS(T_DIV_NS), .START(DIV_START > 0.5)) u_div (.ck(clkout), .div(div));
     div2 #(.T_CQ_NS(T_DIV_NS)) u_div4 (.ck(div), .div(div4));
 
 endmodule

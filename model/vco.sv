@@ -1,4 +1,5 @@
-// VCO: phase integrator on the ring's f(VCTL) table, behind the V-to-I's first-order response
+// VCO: phase integrator on the ring's f(VCTL) table, behind the V-to-I's first-order response, from
+// standstill until VCTL first reaches V_START
 `timescale 1ns/1fs
 
 module vco #(
@@ -6,7 +7,8 @@ module vco #(
     parameter real   STEP_NS  = 0.01,
     parameter real   TAU_NS   = 1.0,
     parameter real   GAIN     = 1.0,
-    parameter real   PIVOT_HZ = 125.0e6
+    parameter real   PIVOT_HZ = 125.0e6,
+    parameter real   V_START  = 0.0
 ) (
     input  real  vctl,
     output logic ck
@@ -21,6 +23,7 @@ module vco #(
     real v_in;
     real phase;
     real frequency;
+    bit  running;
 
     // f(VCTL) table
     // One point a line, "volts hertz", in rising volts. Outside the table the end values hold.
@@ -88,16 +91,26 @@ module vco #(
         ck    = 1'b0;
         v_in  = vctl;
         phase = 0.0;
+        running = V_START <= 0.0;
     end
 
     // Phase integration
     // Each step adds f x STEP to the phase, and ck toggles at the interpolated instant of every
-    // half cycle, so edge times do not snap to the step.
+    // half cycle, so edge times do not snap to the step. The ring starts from standstill: it holds
+    // ck low until VCTL first reaches V_START, gives its first rise there, and runs from then on.
+    // The ring's own block simulation gives V_START; below it the ring's start-up has not grown to
+    // a full swing yet, although the table, taken with the ring already running, has a frequency.
     always begin
         #(STEP_NS);
         v_in      = v_in + (vctl - v_in) * (1.0 - $exp(-STEP_NS / TAU_NS));
         frequency = f_of(v_in);
-        if (phase + frequency * STEP_NS * 1.0e-9 >= 0.5) begin
+        if (!running) begin
+            if (vctl >= V_START) begin
+                running = 1'b1;
+                ck      = 1'b1;
+                phase   = 0.0;
+            end
+        end else if (phase + frequency * STEP_NS * 1.0e-9 >= 0.5) begin
             ck    <= #((0.5 - phase) / (frequency * 1.0e-9)) ~ck;
             phase = phase + frequency * STEP_NS * 1.0e-9 - 0.5;
         end else

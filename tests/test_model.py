@@ -210,8 +210,38 @@ def test_precharge_values_refuse_a_missing_done():
         model_params.precharge_values(time, en, done, np.zeros(len(time)), np.zeros(len(time)), 49e-12, 3e-12, 0.6)
 
 
+def ring_waveforms(first_rise=150e-9, period=10e-9, div_on_second=True):
+    """EN at 20 ns, VCTL ramping 2.5 mV/ns, CK still until first_rise, and DIV halving CK from the
+    state given."""
+    time = np.arange(0, 300e-9, 10e-12)
+    en = np.where(time >= 20e-9, 1.2, 0.0)
+    vctl = 2.5e6 * time
+    running = time >= first_rise
+    phase = np.where(running, (time - first_rise) / period, 0.0)
+    ck = np.where(running & (phase % 1 < 0.5), 1.2, 0.0)
+    div = np.where(running & ((np.floor(phase) + (1 if div_on_second else 0)) % 2 == 0), 1.2, 0.0)
+    return time, en, ck, div, vctl
+
+
+def test_ring_start_known_answer():
+    for div_on_second, state in ((True, 1.0), (False, 0.0)):
+        time, en, ck, div, vctl = ring_waveforms(div_on_second=div_on_second)
+        found = model_params.ring_start(time, en, ck, div, vctl, 0.6, 0.6)
+        assert found["v_ring_start"] == pytest.approx(0.375, abs=1e-3)
+        assert found["div_start"] == state
+
+
+def test_ring_start_refuses_a_still_ring():
+    time, en, ck, div, vctl = ring_waveforms()
+    with pytest.raises(MeasureError):
+        model_params.ring_start(time, en, np.zeros(len(time)), div, vctl, 0.6, 0.6)
+    with pytest.raises(MeasureError):
+        model_params.ring_start(time, en, ck, np.zeros(len(time)), vctl, 0.6, 0.6)
+
+
 def test_read_params(tmp_path):
-    names = ["T_RISE_NS", "T_FALL_NS", "WIDTH_NS", "T_CQ_NS", "T_RST_NS", "T_DIV_NS", "R1", "C1", "C2", "TAU_VCO_NS"]
+    names = ["T_RISE_NS", "T_FALL_NS", "WIDTH_NS", "T_CQ_NS", "T_RST_NS", "T_DIV_NS", "R1", "C1", "C2", "TAU_VCO_NS",
+             "V_RING_START", "DIV_START"]
     text = "// header\n" + "".join(f"localparam real {name} = {index + 1.5:g};\n" for index, name in enumerate(names))
     params = model_bench.read_params(write(tmp_path / "p.svh", text))
     assert params["R1"] == 7.5 and params["TAU_VCO_NS"] == 10.5
@@ -249,3 +279,26 @@ def test_step_response_with_every_edge_in_the_band():
     settle, peak = model_bench.step_response(ref, out, {"step": 3000e-9, "end": 6000e-9})
     assert settle == pytest.approx((out[out >= 3000e-9][0] - 3000e-9) * 1e9)
     assert peak == pytest.approx(0, abs=1e-3)
+
+
+def test_bias_kick_known_answer():
+    # A ring at 100 MHz on a steady VCTL whose frequency steps up by 1 MHz for 100 ns after the
+    # request falls at 100 ns; with 500 MHz/V that is a 2 mV offset.
+    step = 10e-12
+    time = np.arange(0, 600e-9, step)
+    frequency = np.where((time >= 100e-9) & (time < 200e-9), 101e6, 100e6)
+    phase = np.cumsum(frequency) * step
+    ck = np.where(phase % 1 < 0.5, 1.2, 0.0)
+    vctl = np.full(len(time), 0.5)
+    kick = model_params.bias_kick(time, ck, vctl, 100e-9, 500e6, 0.6, length=300e-9, tail=50e-9)
+    assert kick[0][0] == 0.0 and kick[-1][0] == pytest.approx(300.0)
+    values = dict(kick)
+    assert values[50.0] == pytest.approx(2e-3, rel=0.05)
+    assert values[150.0] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_bias_kick_refuses_a_short_run():
+    time = np.arange(0, 300e-9, 10e-12)
+    ck = np.where((time * 100e6) % 1 < 0.5, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        model_params.bias_kick(time, ck, np.full(len(time), 0.5), 100e-9, 500e6, 0.6)
