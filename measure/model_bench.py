@@ -438,10 +438,9 @@ class Bench:
     def has_precharge(self):
         return re.search(r"(?im)^\s*\.subckt\s+precharge\s", Path(self.netlist).read_text()) is not None
 
-    def precharge(self, c1, c2, vco_table):
+    def precharge(self, c1, c2):
         """V_PRE, the charge current, and the delays from EN to the charge and from its end to DONE;
-        the VCTL of the ring's first edge and the divider's state at power-up; and the table of the
-        bias kick that the block's turn-off leaves on the VCO's input."""
+        the VCTL of the ring's first edge and the divider's state at power-up."""
         text = PRECHARGE_DECK.format(header=self.header, netlist=self.netlist, en=PRECHARGE_EN,
                                      en_top=PRECHARGE_EN + 100e-12, pre=PRECHARGE_EN + 0.5e-9,
                                      pre_top=PRECHARGE_EN + 0.6e-9, fall=PRECHARGE_FALL,
@@ -455,10 +454,15 @@ class Bench:
                                               vctl, self.vdda / 2, self.vdd / 2))
         if values["release_ns"] * 1e-9 + PRECHARGE_EN > PRECHARGE_FALL - 100e-9:
             raise MeasureError("precharge: DONE comes less than 100 ns before the request falls")
-        level = float(vctl[-1])
-        kick = model_params.bias_kick(time, data.vector("ck"), vctl, PRECHARGE_FALL, slope_at(vco_table, level),
-                                      self.vdda / 2)
-        return values, kick
+        return values
+
+    def kick(self, vco_table):
+        """The table of the bias kick that the precharge's turn-off leaves on the VCO's input, from
+        the precharge deck's run, with the VCO's slope at the settled VCTL."""
+        data = raw.read(self.folder / "precharge.raw")
+        vctl = data.vector("vctl")
+        return model_params.bias_kick(data.time, data.vector("ck"), vctl, PRECHARGE_FALL,
+                                      slope_at(vco_table, float(vctl[-1])), self.vdda / 2)
 
     # filter
 
@@ -749,17 +753,19 @@ def main():
     if not bench.has_precharge():
         raise MeasureError("the netlist has no precharge cell, so the precharge has no block simulation")
 
-    # The VCO, filter and precharge decks run beside the pump's, one ngspice thread each.
-    def other_blocks():
-        vco = bench.vco()
+    # The VCO deck, and the filter and precharge decks, run beside the pump's, one ngspice thread
+    # each.
+    def filter_and_precharge():
         filter_values = bench.filter()
-        precharge = bench.precharge(filter_values[1], filter_values[2], vco[0])
-        return vco, filter_values, precharge
+        return filter_values, bench.precharge(filter_values[1], filter_values[2])
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        other_job = pool.submit(other_blocks)
+        vco_job = pool.submit(bench.vco)
+        precharge_job = pool.submit(filter_and_precharge)
         pump_table, timing = bench.pump()
-        (vco_table, tau, t_div), (r1, c1, c2), (precharge, kick) = other_job.result()
+        vco_table, tau, t_div = vco_job.result()
+        (r1, c1, c2), precharge = precharge_job.result()
+    kick = bench.kick(vco_table)
 
     (folder / "precharge.txt").write_text("".join(f"{name} {precharge[name]:.6g}\n" for name in PRECHARGE_KEYS))
     (folder / "pump.table").write_text("".join(f"{v:.4f} {a:.6e} {b:.6e} {q:.6e}\n" for v, a, b, q in pump_table))
