@@ -120,8 +120,11 @@ in this project, or says plainly that nothing covers it yet.
        settles faster once in the 1% band, but the slew of VCTL from a discharged filter, which the
        doubler does not change, sets most of the lock time.
      - no row; questions the lock-time benefit of the doubler with this filter
-     - None in this version. Turning the wider loop into lock time needs a filter or pump sized for it,
-       or an acquisition aid, which is an architecture change and needs its own review.
+     - None in version 1. Turning the wider loop into lock time needs a filter or pump sized for it,
+       or an acquisition aid, which is an architecture change and needs its own review. The fast-lock
+       mode is that aid: on transistors at typ the doubled loop locks in 341 ns with the precharge
+       against 588 ns without the doubler, and in 1069 against 1004 ns in version 1 (make
+       compare-doubler).
      - model bench at every corner (lock_no_doubler_ns and acquisition_no_doubler_ns beside lock_v1_ns).
        Repeated on transistors at typ in both modes by make compare-doubler (datasheet, "Without the
        doubler"). The fast-lock mode below is the acquisition aid.
@@ -150,9 +153,9 @@ FL-3 by construction. R4 to R6 come from the review of the previous landing.
      - risks tie_pp
      - tie_pp is carried at risk, with no tighter budget. The phase step into the band (v, printed as
        lock_step_ps) and the residue are printed at every corner and crossing, and the model sweeps
-       the EN instant. The precharge raised v from 3 to 15 ps (version 1, model) to 15 to 31 ps, not
-       enough to take tie_pp clear of the band. Still open as a risk: see the datasheet's fast-lock
-       table for tie_pp at each corner.
+       the EN instant. On transistors v is 19 to 69 ps over the crossings and tie_pp 117 to 144 ps
+       (doc/crossings.md). In the model bench 12.5% of the EN instants and V_PRE offsets pass 150 ps
+       at typ, 4.2% at slow and 8.3% at fast, so the 10% aim is missed at typ. Still open as a risk.
      - pll bench at every corner (tie_pp_ps, lock_step_ps, lock_residue_ps) and at the eight crossings
        (make crossings); model bench at every corner (tie_fail_pct over 8 EN instants times V_PRE
        -20, 0 and +20 mV).
@@ -181,18 +184,25 @@ FL-3 by construction. R4 to R6 come from the review of the previous landing.
      - The aided lock time jumps by one cycle slip as the precharge voltage moves, 16% over 5 mV at
        typ, so the 15% model agreement hangs on a few mV.
      - risks model_lock_time
-     - The precharge fraction 0.85 sits on a plateau: between 0.75 and 0.9 the worst lock over the EN
-       instants moves by under 30 ns at every corner, and at the pll bench's instant the lock moves
-       about 4 ns a mV. V_PRE, the charge current and the release delay come from a block simulation
-       of the precharge cell at each corner.
+     - The precharge fraction 0.85 sits on a plateau at typ and fast: from 0.80 to 0.90 the worst lock
+       over the EN instants moves by under 30 ns. At slow the worst lock steps by about 70 ns between
+       0.825 and 0.85, and the block lands at 0.80 there, on the long side (doc/fast_lock.md). V_PRE,
+       the charge current and the release delay come from a block simulation of the precharge cell at
+       each corner, and so do the three parts that set the VCO's phase at the release (the ring's start
+       from standstill, the divider's power-up state and the precharge's bias kick on the VCO); with
+       them the model agrees with the transistors within 11.0% at typ (378 against 341 ns), where it
+       missed by 62.7% without them (doc/failures/model-aided_lock_phase.md). Met, with little margin
+       at slow over the EN instants (model worst 798 ns against the 800 ns row).
      - model bench at every corner (lock_worst_ns, lock_spread_pct over 8 EN instants times V_PRE -20,
-       0 and +20 mV), and the goal model_lock_error_pct at typ.
+       0 and +20 mV), and the goal model_lock_error_pct at typ; make compare-doubler at typ.
    * - FL-5
      - A FASTLOCK-low pll run at each corner plus the divider bench and the controller's bench push CI
        past its 30-minute aim.
      - degrades the CI budget
      - Only FASTLOCK high runs in CI, and the pll run ends at 1.8 us (lock, the 0.5 us window, the
-       settled tail). FASTLOCK low is `make sim FASTLOCK=0`, recorded in the datasheet.
+       settled tail). FASTLOCK low is `make sim FASTLOCK=0`, recorded in the datasheet. The model bench
+       runs its precharge deck beside its VCO deck. Still open: CI took 39.6 minutes on 8 cores in a
+       clean clone (README, "CI time").
      - .ci/run timed in a clean clone (README).
    * - R4
      - Nothing checked the divider's upper toggle limit, and an aid that overshoots the VCO past it

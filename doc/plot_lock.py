@@ -2,7 +2,7 @@
 """Writes doc/lock_typ.png (VCTL and CLKOUT phase error while locking) from a pll bench raw file, with
 the loop model's phase error beside it when the model bench's lock.edges is given.
 
-Usage: python3 doc/plot_lock.py PLL_RAW PNG [MODEL_EDGES]
+Usage: python3 doc/plot_lock.py PLL_RAW PNG [MODEL_EDGES]   (a pll bench run with FASTLOCK high)
 (for example build/signoff/thistle_lock/spec/pll/typ/pll.raw doc/lock_typ.png
 build/signoff/thistle_lock/spec/model/typ/lock.edges)
 """
@@ -55,7 +55,7 @@ def main(raw_path, png_path, model_edges=None):
     for axis in (upper, lower):
         axis.axvline(lock * 1e6, color="0.4", linestyle="--", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
-    upper.set_title("pll bench, typical corner, doubler, PFD and pump extracted")
+    upper.set_title("pll bench, typical corner, FASTLOCK high, doubler, PFD and pump extracted", fontsize="medium")
     figure.tight_layout()
     figure.savefig(png_path)
 

@@ -24,43 +24,52 @@ production tester open the loop, force the control voltage and count the VCO.
 ## Results
 
 The doubler, PFD and charge pump are drawn (layout/), and every bench simulates them extracted from their
-layouts, capacitance only. The other blocks (filter, VCO, divider, test gate) are simulated on their
-schematics with estimated wire loads, and so are the wires between blocks (cells/thistle_lock.spice). The
-Source column says which: "extracted core" means the core extracted and the rest on the schematic.
+layouts, capacitance only. The other blocks (filter, VCO, divider, test gate, precharge) are simulated on
+their schematics with estimated wire loads, and so are the wires between blocks
+(cells/thistle_lock.spice). The Source column says which: "extracted core" means the core extracted and
+the rest on the schematic.
 
-The figures of the project's configuration come from `signoff run signoff/thistle_lock.toml` on the files
-of commit ccaef50 (8 cores, 20 minutes with its three planted faults), which ended in SIGNOFF PASS.
-`bash .ci/run` in a fresh clone of commit fe79b5e, with an empty HOME and nothing beside the clone, then
-passed in 22.9 minutes on 8 cores with the same figures: the four configurations in signoff/ each ended
-in SIGNOFF PASS, 111 pytest tests passed and the rules script found no violation. The same check on
-commit be7cdc1 (a comment and the docs changed) passed with the same verdicts in 26.7 minutes, so CI
-sits within the 30 minutes it aims at with little to spare. The
-block rows come from that CI run, and `make layout` on commit f15edf0 gave the same figures. Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs
-passives), fast (ff, 1.32 V, 85 C, bcs passives).
+With FASTLOCK high (the pll bench's setting, and CI's), every rise of EN precharges the loop filter to a
+replica of the VCO's offset before the PFD is released, so the loop no longer slews VCTL up from 0 V
+and the doubled comparison rate shows in the lock time: 341 ns at typ against 1069 ns with FASTLOCK low,
+and against 588 ns for the same precharged loop without the doubler (doc/fast_lock.md,
+doc/datasheet.md).
+
+The figures come from `bash .ci/run` in a fresh clone of commit 160fbd3, with an empty HOME and nothing
+beside the clone: the four configurations in signoff/ each ended in SIGNOFF PASS, 140 pytest tests
+passed, the rules script found no violation, and the five planted faults were caught. It took 41.4
+minutes on 8 cores, over the 30 minutes that CI aims at; the same check on commit 9ac5b90 gave the same
+figures in 39.6 minutes (see "CI time" below). Corners: typ (tt,
+1.2 V, 25 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Output frequency error after lock (locks_typ, locks) | at most 0.1% | 0.028% | 0.029% | 0.025% | extracted core | met |
-| Lock time (lock_time) | at most 2000 ns | 1069 ns | 1269 ns | 925 ns | extracted core | met |
-| Peak-to-peak TIE after lock, 20 mV ripple on VDDD (tie_pp) | at most 150 ps | 143.4 ps | 147.8 ps | 129.6 ps | extracted core | met |
+| Output frequency error after lock (locks_typ, locks) | at most 0.1% | 0.027% | 0.028% | 0.028% | extracted core | met |
+| Lock time, FASTLOCK high (lock_time) | at most 2000 ns | 341 ns | 717 ns | 493 ns | extracted core | met |
+| Peak-to-peak TIE after lock, 20 mV ripple on VDDD (tie_pp) | at most 150 ps | 131.6 ps | 138.7 ps | 147.5 ps | extracted core | met, 2.5 ps to spare at fast |
 | VCO at VCTL 0.35 V (vco_low) | at most 100 MHz | 16.4 MHz | 30.3 MHz | 20.3 MHz | schematic (IBVCO from the extracted pump) | met |
 | VCO at VCTL 0.75 V (vco_high) | at least 150 MHz | 298.5 MHz | 253.7 MHz | 274.3 MHz | schematic (IBVCO from the extracted pump) | met |
-| Static phase offset, worst of 0.35, 0.55, 0.75 V (phase_offset) | at most 150 ps | 17.5 ps | 21.9 ps | 24.2 ps | extracted core | met |
-| Static phase offset, 20 mismatch samples at typ (phase_offset_mismatch) | at most 150 ps | 48.9 ps worst | | | extracted core | met |
-| Test-mode count error at VCTL_PIN 0.5 V (testmode_count) | at most 1 count | 0.13 (60 counts) | 0.50 (59) | 0.38 (50) | extracted core, sequencer by d_cosim | met |
+| Static phase offset, worst of 0.35, 0.55, 0.75 V (phase_offset) | at most 150 ps | 17.6 ps | 21.9 ps | 24.2 ps | extracted core | met |
+| Static phase offset, 20 mismatch samples at typ (phase_offset_mismatch) | at most 150 ps | 46.7 ps worst | | | extracted core | met |
+| Test-mode count error at VCTL_PIN 0.5 V (testmode_count) | at most 1 count | 0.13 (60 counts) | 0.50 (59) | 0.38 (50) | extracted core, logic by d_cosim | met |
 | Power, locked (power) | at most 0.8 mW | 0.228 mW | | | extracted core | met |
-| Model lock time (model_lock_time) | reported | 1042 ns | | | model, parameters from the extracted core | measured |
-| Model against transistors at typ (goal model_lock_error_pct) | at most 15% | 2.47% | | | model and extracted core | met |
-| Model lock time at every corner (model_lock_time_corners, own row) | at most 2000 ns | 1042 ns | 1242 ns | 882 ns | model | met |
+| Model lock time, FASTLOCK high (model_lock_time) | reported | 378 ns | | | model, parameters from the extracted core | measured |
+| Model against transistors at typ (goal model_lock_error_pct) | at most 15% | 11.0% | | | model and extracted core | met |
+| Model lock time at every corner (model_lock_time_corners, own row) | at most 2000 ns | 378 ns | 730 ns | 490 ns | model | met |
 | Model pump table, up against down, 0.35 to 0.75 V (model_pump_match, own row) | at most 10% | 3.0% | 7.0% | 3.5% | model bench's block simulation, extracted core | met |
-| Sequencer bench failures (logic_bench) | 0 | 0 of 294 checks | | | Icarus, RTL and model | met |
-| Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus, RTL | met |
+| Lock time with FASTLOCK high (lock_time_800ns, own row) | at most 800 ns | 341 ns | 717 ns | 493 ns | extracted core | met |
+| VCO once the precharge has ended (precharge_start, own row) | 80 to 120 MHz | 107.1 MHz | 100.1 MHz | 93.4 MHz | schematic, pump extracted | met |
+| Precharge switch and pump's EN discharge both on (precharge_overlap, own row) | 0 ps | 0 ps | 0 ps | 0 ps | schematic, pump extracted | met |
+| Precharge block's VDDA current with PRE low (precharge_idle, own row) | at most 10 nA | 3.1 nA | 1.3 nA | 8.8 nA | schematic | met |
+| div2 at 1.5 times the VCO's top frequency, and at 10 MHz (div2_toggle, own row) | 0% error | 0% at 657 MHz | 0% at 469 MHz | 0% at 762 MHz | schematic | met |
+| Logic bench failures, sequencer and fast-lock controller (logic_bench) | 0 | 0 of 576 checks | | | Icarus, RTL and model | met |
+| Logic outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus, RTL | met |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | stock OpenROAD flow | met |
-| Setup and hold slack, slow Liberty, 5% derate (setup_slack_slow, hold_slack_slow) | at least 0 ns | 1.326 / 0.268 ns | | | OpenSTA, routed | met |
-| Setup and hold slack, fast Liberty, 5% derate (setup_slack_fast, hold_slack_fast) | at least 0 ns | 2.314 / 0.114 ns | | | OpenSTA, routed | met |
-| Lock time at typical (lock_time_1us, stretch) | at most 1000 ns | 1069 ns | | | extracted core | missed, gates nothing |
-| TIE (tie_pp_75ps, stretch) | at most 75 ps | 143.4 ps | 147.8 ps | 129.6 ps | extracted core | missed, gates nothing |
-| Reference pin to output delay (ref_to_out, reported) | | 2530 ps | 2600 ps | 2441 ps | extracted core | reported |
+| Setup and hold slack, slow Liberty, 5% derate (setup_slack_slow, hold_slack_slow) | at least 0 ns | 1.252 / 0.273 ns | | | OpenSTA, routed | met |
+| Setup and hold slack, fast Liberty, 5% derate (setup_slack_fast, hold_slack_fast) | at least 0 ns | 2.279 / 0.116 ns | | | OpenSTA, routed | met |
+| Lock time at typical (lock_time_1us, stretch) | at most 1000 ns | 341 ns | | | extracted core | met |
+| TIE (tie_pp_75ps, stretch) | at most 75 ps | 131.6 ps | 138.7 ps | 147.5 ps | extracted core | missed, gates nothing |
+| Reference pin to output delay (ref_to_out, reported) | | 2529 ps | 2601 ps | 2440 ps | extracted core | reported |
 | Drawn area: doubler, PFD, charge pump (area_doubler, area_pfd, area_cp, reported) | | 412 / 311 / 3549 um2 | | | layout | reported |
 | Doubler rise and fall path skew (signoff/doubler.toml) | at most 40 ps | 3.4 ps | 7.1 ps | 11.1 ps | extraction | met |
 | The same over 20 mismatch samples at typ | at most 40 ps | 11.9 ps worst | | | extraction | met |
@@ -68,36 +77,62 @@ passives), fast (ff, 1.32 V, 85 C, bcs passives).
 | Pump up and down current mismatch, VCTL 0.35 to 0.75 V (signoff/cp.toml) | at most 10% | 2.4% | 2.9% | 3.4% | extraction | met |
 
 The planted faults are all caught: a filter-discharge switch gated by EN fails phase_offset, one of the
-pump's four up-source units left out fails model_pump_match (31.5% at typ), 77 counts read as failing at
-TM_HI high fails logic_bench, and a dropped via in the doubler fails the doubler's LVS. signoff/pending
-holds nothing.
+pump's four up-source units left out fails model_pump_match (30.1 to 34.1%), 77 counts read as failing
+at TM_HI high fails logic_bench, a fast-lock time-out that never ends the aid fails logic_bench (12
+failures), a precharge replica resistor drawn too long fails precharge_start (158.6 to 184.7 MHz), and a
+dropped via in the doubler fails the doubler's LVS. signoff/pending holds nothing.
 
-The project's own rows come with the model bench. The specification holds the model to the transistors
-at typical only, and model_lock_time_corners shows that its parameters follow the slow and fast corners
-too. model_pump_match holds the pump table that the model uses to the 10% that the pump's own
-configuration allows. It is 7.0% at slow, where VDDA at 1.08 V leaves the up source little headroom at
-0.75 V.
+FASTLOCK low is version 1's loop, run by `make sim CORNER=typ FASTLOCK=0` on the files of commit 1486f9b
+(the circuit of the run above): lock 1069 ns, tie_pp 143.7 ps, v 23.4 ps, power 0.228 mW. It misses
+lock_time_800ns and lock_time_1us, as the loop without the aid does, and the stretch tie_pp_75ps, as
+every run does; its other rows are met.
 
-The loop model also runs the same loop without the doubler (PFD on REF, divider of four, same filter).
-It locks in 1010 ns at typ against 1042 ns with the doubler: the doubled loop settles faster once near
-lock, but the slew of VCTL from a discharged filter sets most of the lock time. This is entered as R3 in
-doc/design_review.rst, and it was not repeated on transistors.
+Margins that a design review would not call closed yet:
 
-TIE is settling residue. The TIE window opens at the lock instant, when the phase has just come within
-150 ps of its settled value, and the phase then relaxes on a tail of about 100 ns that moves it 11 ps an
-output edge. So tie_pp lands a little under 150 ps, wherever the first in-band edge happens to fall: from
-129.6 ps at fast to 147.8 ps at slow, where that edge fell at 149.4 ps. Three attempts at a faster tail
-are recorded in doc/loop_settling.md, and the two that sped it up brought undershoot, which is worse.
+- tie_pp is 147.5 ps at fast. TIE is settling residue: the window opens at the lock instant, when the
+  phase has just come within 150 ps of its settled value (doc/loop_settling.md). In the loop model 12.5%
+  of EN instants and V_PRE offsets at typ pass 150 ps, over the 10% aim (doc/fast_lock.md).
+- The 800 ns row holds at the pll bench's EN instant with 83 ns to spare at slow, but over the EN
+  instants the model's worst at slow is 798 ns, and at the crossing ff_wcs the pll bench locks in
+  796.6 ns (doc/crossings.md). The corrected loop model suggests a larger precharge current as the next
+  step.
+- The precharge block draws 9.5 nA idle at hot_low, against its 10 nA row.
+
+The project's own rows come with the model bench and the fast-lock mode. The model is held to the
+transistors at typical only, and model_lock_time_corners shows that its parameters follow the slow and
+fast corners too (730 against 717 ns at slow, 490 against 493 ns at fast). To agree on the aided lock
+the model needed the ring's start from standstill, the divider's power-up state and the bias kick that
+the precharge block's turn-off leaves on the VCO (doc/failures/model-aided_lock_phase.md).
+
+`make compare-doubler` runs the pll bench without the doubler (REF buffered into the PFD, two div2 in
+series, same pump and filter) at typ in both modes: with the precharge the doubler takes the lock from
+588 to 341 ns and tie_pp from 192.5 to 131.6 ps, and in version 1 the loop without the doubler locks
+slightly sooner (1004 against 1069 ns). This settles R3 of doc/design_review.rst on transistors.
 
 The crossings (supplies split and at their ends, hot and cold, passives against transistors) are run by
-`make crossings` and recorded in doc/crossings.md: every row there was met, with the VCO range at least
-5% inside the plan's 87 and 172 MHz. doc/datasheet.md has the electrical table over the corners and
-crossings, the loop model's comparison and sweeps, the mode-change run and the plots.
+`make crossings` and recorded in doc/crossings.md: every row there was met, the lock with FASTLOCK high
+from 341 to 797 ns and tie_pp from 116.9 to 144.2 ps. doc/datasheet.md has the electrical table over
+the corners and crossings, the loop model's comparison and sweeps, the mode-change run and the plots.
 
-![Locking at the typical corner, transistors and loop model](doc/lock_typ.png)
+### CI time
 
-The lock plot is the pll bench at typ of the run above, with the loop model's phase error drawn over
-it (doc/plot_lock.py).
+The clean-clone run took 41.4 minutes: 21.5 minutes of rows and 18.5 of planted faults in the
+project's configuration, and 1.4 for the build, the tests and the three block configurations. The rows are limited by throughput (about
+155 job-minutes on 8 slots, 47 of them the testmode bench's 2.6 us at three corners), and the faults
+by the model bench and the precharge bench of two faults (the specification wants one circuit fault
+to move a model figure), each running two corners and then the third. After the model bench was made
+to run its precharge deck beside its VCO deck, the same check on commit 9ac5b90 took 39.6 minutes
+(21.7 of rows, 16.6 of faults) with every figure the same. signoff was seen to start the benches in
+the order of the rows in the locked limits, so the testmode bench, the longest at 15 minutes a corner, starts only
+after the pll and spo runs, and the rows cannot end much before 21 minutes on 8 cores. CI is therefore
+over its 30-minute aim by about ten minutes; cutting the testmode, precharge or model benches' work
+would change their figures and has not been done.
+
+![Locking at the typical corner with FASTLOCK high, transistors and loop model](doc/lock_typ.png)
+
+The lock plot is the pll bench at typ with FASTLOCK high (make compare-doubler's run, transistors on
+the files of commit 1486f9b), with the loop model's phase error drawn over it (model bench on commit
+160fbd3; doc/plot_lock.py).
 
 ![The drawn core: doubler, PFD and charge pump](doc/layout_core.png)
 
@@ -109,15 +144,18 @@ The commands below build what they need from source on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=typ` | The whole PLL locking from a discharged filter in ngspice (transistors, core extracted, sequencer through d_cosim), 20 mV of 25 MHz ripple on VDDD; prints lock time, TIE and power |
+| `make sim CORNER=typ [FASTLOCK=1]` | The whole PLL locking in ngspice (transistors, core extracted, logic through d_cosim), 20 mV of 25 MHz ripple on VDDD, FASTLOCK high by default; prints every figure (lock time, TIE, v, residue, power) with the blocks that were extracted and those on their schematics |
+| `make sim CORNER=typ FASTLOCK=0` | The same with version 1's loop, from a discharged filter |
+| `make testmode VCTL=0.5 TM_HI=0 [CORNER=typ]` | Opens the loop, forces VCTL from the tester pin, and prints COUNT, DONE and PASS beside the count error; `VCTL=0.75 TM_HI=1` is the tester's second measurement |
 | `make test` | The measurement code's and the rules script's pytest suite, the rules script on the drawn core, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make layout` | Draws the core in Magic, runs signoff on each block's configuration (DRC, LVS with netgen, extraction, its row), the rules script, and prints the areas |
-| `make crossings` | Each block's shortest bench at the crossings, outside CI (about 25 minutes on 8 cores) |
-| `make model-compare` | The model bench and the pll bench at one corner (CORNER=typ by default), then both lock times with their sources and the difference in percent (15 minutes at typ on one thread a run; it printed 1042.2 ns for the model, 1068.7 ns for the transistors with the core extracted, 2.47%) |
-| `make mode-change` | The whole circuit at typ through a test-mode measurement at 0.75 V and the relock, outside CI (about 22 minutes on one thread) |
+| `make crossings` | Each block's shortest bench and the pll bench at the eight crossings, outside CI (26 minutes on 8 cores) |
+| `make compare-doubler` | The pll bench with and without the doubler at typ in both modes, beside the loop model's lock times, outside CI |
+| `make model-compare` | The model bench and the pll bench at one corner (CORNER=typ by default), then both lock times with their sources and the difference in percent |
+| `make mode-change` | The whole circuit at typ through a test-mode measurement at 0.75 V and the relock, outside CI |
 
-`make sim CORNER=slow RIPPLE=20mV` runs the same case at the slow corner, and `make testmode VCTL=0.5
-[CORNER=typ]` opens the loop, forces VCTL from the tester pin and reports the VCO count.
+`make sim` and `make testmode` exit non-zero when a row of the run is missed (the 800 ns row with
+FASTLOCK=0, for one), after printing the figures.
 
 The project needs `signoff`, the sign-off command installed on the machine, along with ngspice 45 (with
 XSPICE d_cosim and the ivlng library), Icarus Verilog, Magic, Netgen, KLayout (and its Python module in
@@ -132,11 +170,11 @@ checks for these tools, installs the Python packages it needs, draws the core, b
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and thistle_lock.spice, which wires them |
-| rtl/ | The test sequencer (tm_seq.sv) and its build for d_cosim |
+| rtl/ | The test sequencer (tm_seq.sv), the fast-lock controller (fast_lock.sv), the two wired together (thistle_logic.sv), and their build for d_cosim |
 | model/ | The real-number SystemVerilog loop model, one module a block, and its lock testbench |
-| tb/ | The sequencer's self-checking bench and reset test, and their runner |
+| tb/ | The sequencer's and the controller's self-checking benches, the reset test of the logic, and their runner |
 | flow/ | The stock OpenROAD flow and OpenSTA run on the sequencer |
-| benches/ | ngspice decks: pll, vco, spo, testmode, tgate, mode_change, and the drawn blocks' own benches |
+| benches/ | ngspice decks: pll, pll_no_doubler, vco, spo, testmode, tgate, precharge, div2_toggle, mode_change, and the drawn blocks' own benches |
 | measure/ | Python that turns the benches' raw files into lock time, phase error, TIE and counts, and the model bench, which simulates the blocks, writes the model's parameters and runs it |
 | tests/ | pytest suite of the measurement code and the rules script (cases/ writes their inputs), and the planted faults (faults/) |
 | layout/ | Magic scripts of the drawn core, the EXTBlock step for rppd, and rules.py (LU.b and the wide-line spacing rules) |

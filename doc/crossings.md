@@ -8,10 +8,10 @@ corners and runs each block's shortest bench there. `make crossings` runs it, ne
 
 ## The run
 
-`make crossings` (`signoff run signoff/crossings/crossings.toml`) on the files of commit 6287fdc, with
+`make crossings` (`signoff run signoff/crossings/crossings.toml`) on the files of commit 1486f9b, with
 the doubler, PFD and pump extracted from their layouts and the other blocks on their schematics, ended in
-SIGNOFF PASS: every row below was met at every corner. It took 23 minutes on 8 cores, beside the
-project's own sign-off run.
+SIGNOFF PASS: every row below was met at every corner. The pll bench runs with FASTLOCK high, as in CI.
+It took 26 minutes on 8 cores, shared with three other runs.
 
 | Corner | Process | Temp | VDDD / VDDA | Passives |
 |---|---|---|---|---|
@@ -32,16 +32,22 @@ plan's budgets.
 |---|---|---|---|---|---|---|---|---|
 | f(0.35 V), MHz (at most 87) | 16.4 | under 10 | 30.3 | 49.2 | 82.4 | under 10 | under 10 | 44.9 |
 | f(0.75 V), MHz (at least 172) | 298.5 | 236.6 | 253.7 | 362.5 | 321.9 | 180.0 | 231.8 | 373.8 |
-| Kvco, MHz/V | 735 | 655 | 586 | 828 | 608 | 582 | 630 | 839 |
-| Lock voltage, V | 0.510 | 0.577 | 0.515 | 0.452 | 0.420 | 0.656 | 0.580 | 0.446 |
-| Static phase offset, worst, ps (at most 150) | 17.5 | 28.4 | 16.5 | 39.8 | 16.3 | 39.6 | 42.2 | 20.1 |
+| Kvco, MHz/V | 735 | 654 | 586 | 828 | 608 | 582 | 630 | 839 |
+| Lock voltage, V | 0.510 | 0.577 | 0.515 | 0.452 | 0.420 | 0.655 | 0.580 | 0.446 |
+| Static phase offset, worst, ps (at most 150) | 17.6 | 28.1 | 16.4 | 39.8 | 16.2 | 39.5 | 42.2 | 20.1 |
 | PFD reset pulse at 0.55 V, ps | 234 | 354 | 243 | 222 | 329 | 189 | 246 | 227 |
 | Doubler rise and fall path skew, ps (at most 40) | 3.4 | 7.1 | 1.2 | 12.5 | 7.1 | 11.1 | 5.4 | 8.1 |
-| Output frequency error after lock, % (at most 0.1) | 0.028 | 0.028 | 0.028 | 0.027 | 0.029 | 0.028 | 0.028 | 0.024 |
-| Lock time, ns (at most 2000) | 1069 | 1325 | 1277 | 861 | 765 | 1453 | 1373 | 861 |
-| TIE p-p after lock, ps (at most 150) | 143.4 | 143.4 | 139.5 | 138.7 | 141.9 | 144.2 | 139.6 | 128.0 |
-| Residue at lock, ps | 139.5 | 144.8 | 142.4 | 135.2 | 140.5 | 145.2 | 140.7 | 122.3 |
-| TIE p-p of the last 0.5 us, ps | 4.4 | 9.5 | 2.9 | 7.2 | 6.9 | 4.4 | 4.7 | 6.2 |
+| Precharge: VCO once charged, MHz (80 to 120) | 107.1 | 99.3 | 100.1 | 116.4 | 112.4 | 87.3 | 102.1 | 114.4 |
+| Precharge: V_PRE, V | 0.486 | 0.538 | 0.472 | 0.441 | 0.401 | 0.586 | 0.543 | 0.433 |
+| Precharge: DONE after EN, ns | 190 | 217 | 241 | 162 | 170 | 219 | 227 | 158 |
+| Precharge: switch and EN discharge both on, ps (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Precharge: VDDA current with PRE low, nA (at most 10) | 3.1 | 1.4 | 1.3 | 9.5 | 1.3 | 7.4 | 4.2 | 2.7 |
+| Output frequency error after lock, % (at most 0.1) | 0.027 | 0.028 | 0.027 | 0.027 | 0.020 | 0.027 | 0.028 | 0.023 |
+| Lock time, FASTLOCK high, ns (at most 800, own row) | 341 | 685 | 733 | 477 | 349 | 797 | 765 | 396 |
+| TIE p-p after lock, ps (at most 150) | 131.6 | 142.0 | 134.0 | 144.2 | 116.9 | 137.8 | 139.5 | 137.7 |
+| Residue at lock, ps | 144.1 | 143.0 | 135.4 | 137.2 | 100.8 | 138.3 | 139.8 | -116.4 |
+| v, phase moved in the period before lock, ps | 21.1 | 23.2 | 19.5 | 27.9 | 68.5 | 19.5 | 19.2 | 51.3 |
+| TIE p-p of the last 0.5 us, ps | 4.7 | 10.0 | 4.5 | 8.0 | 7.0 | 7.7 | 6.1 | 6.1 |
 | Test gate on-resistance, Ohm (at most 1000) | 214 | 200 | 581 | 198 | 581 | 124 | 200 | 220 |
 | Test gate off leakage, nA (at most 1) | 0.025 | 0.006 | 0.003 | 0.37 | 0.003 | 0.53 | 0.31 | 0.047 |
 
@@ -51,24 +57,33 @@ cold_vddd_high and ss_bcs.
 
 ## What the run shows
 
+- The lock with FASTLOCK high meets the project's 800 ns row at every crossing, but by only 3.4 ns at
+  ff_wcs (796.6 ns) and 35 ns at ss_hot_wcs. Both have wcs passives, where the VCO's lock voltage is
+  high (0.655 and 0.580 V) and the precharge leaves the VCO furthest below 125 MHz (87.3 MHz at
+  ff_wcs, a fraction of 0.70). V_PRE follows the VCO's offset through rppd, but the charge stops 69 mV
+  under the lock voltage at ff_wcs and 37 mV at ss_hot_wcs, against 24 mV at typ. This row is not
+  closed: a design review would want margin at ff_wcs.
+- The precharge block's idle current reaches 9.5 nA at hot_low, against its 10 nA row.
 - The VCO range keeps about 5% to the plan's targets at both ends: 82.4 MHz at 0.35 V with ss, cold and
   bcs passives, and 180.0 MHz at 0.75 V with ff, hot and wcs passives. Before the ring's gain went up,
   the second case gave 150.05 MHz (doc/failures/vco-offset_spread.md).
-- The lock voltage leaves the plan's 0.43 to 0.63 V at the two passive crossings (0.420 and 0.656 V).
+- The lock voltage leaves the plan's 0.43 to 0.63 V at the two passive crossings (0.420 and 0.655 V).
   No row reads it. The pump still holds its current there, and the lock and TIE rows are met.
-- TIE is settling residue, as at the sign-off corners. The largest is 144.2 ps at ff_wcs, 5.8 ps under
-  the limit. No case undershoots: every residue is positive, and tie_pp exceeds it by at most 5.7 ps, about
-  the settled phase's own p-p. The plan's aim of 135 ps is missed at seven of the eight corners
-  (doc/loop_settling.md).
+- TIE is settling residue, as at the sign-off corners. The largest is 144.2 ps at hot_low, 5.8 ps under
+  the limit. At ss_bcs and ff_cold_bcs the precharge starts the VCO close to 125 MHz (112 and 114 MHz),
+  the loop enters the band with a larger step (v of 69 and 51 ps) and tie_pp falls to 117 and 138 ps;
+  at ff_cold_bcs the lock comes from above (residue -116 ps).
 - The rail splits at slow and cold move the static phase offset by about +11 and -1 ps against the slow
   corner's figure, well inside the limit.
 - The PFD reset pulse reaches 354 ps at ss and cold, over the plan's 150 to 300 ps. It only multiplies
   the small current mismatch here, and the offset stays under 43 ps.
 
+The run before the fast-lock mode (version 1's loop, commit 6287fdc) locked in 765 to 1453 ns over the
+same crossings, with tie_pp from 128.0 to 144.2 ps.
+
 ## Not run
 
 The testmode bench was not run at the crossings: the test-mode count is a count of the VCO against the
 same run's VCO period, which the vco bench's range already covers, and the test gate's own figures are in
-the table. The divider has no bench of its own. The pll bench's lock at every crossing shows that it
-toggles there, up to the VCO's frequency while the loop slews, but its upper toggle limit (1.5 times the
-VCO at VCTL = VDDA at fast) was not run.
+the table. The divider's upper toggle limit has its own bench (benches/div2_toggle.sp, row div2_toggle) at the
+three sign-off corners (762 MHz at fast); it is not repeated at the crossings.

@@ -4,7 +4,9 @@ thistle-lock is a charge-pump PLL on IHP SG13G2 that multiplies a 31.25 MHz refe
 125 MHz pixel-readout clock of an image sensor. An XOR doubler turns every reference edge into a rising
 edge, so the PFD compares at 62.5 MHz against the VCO divided by two. The loop crosses over at about
 6 MHz with about 44 degrees of phase margin at typical (hand calculation with the PFD's half-period
-sampling delay), and locks from a discharged filter in about 1.1 us. The doubler, PFD and divider sit on
+sampling delay). With FASTLOCK high it precharges the loop filter at every rise of EN and locks in
+341 ns at typical (717 ns at the slow corner); with FASTLOCK low it closes from a discharged filter in
+about 1.1 us. The doubler, PFD and divider sit on
 the digital rail VDDD, and the pump, VCO and test gate on the analog rail VDDA. A test sequencer
 (rtl/tm_seq.sv) lets a production tester open the loop, force the control voltage and count the VCO.
 
@@ -21,13 +23,16 @@ the digital rail VDDD, and the pump, VCO and test gate on the analog rail VDDA. 
 | REFBUF | out | VDDD | Buffered reference, clocks the sequencer |
 | DIV | out | VDDD | VCO divided by two, to the sequencer |
 | CLKOUT | out | VDDA | 125 MHz output, specified into 50 fF |
+| PRE | in | VDDD | High requests the precharge of the filter, driven by the fast-lock controller |
+| PRE_DONE | out | VDDD | High once the precharge has reached V_PRE and its charge switch is off, to the controller |
 | VDDD, VDDA | supply | | 1.08 to 1.32 V each, independently |
 | VSS | ground | | |
 
-The sequencer adds these pins:
+The logic (rtl/thistle_logic.sv: the sequencer and the fast-lock controller) adds these pins:
 
 | Pin | Direction | Function |
 |---|---|---|
+| FASTLOCK | in | High: every rise of EN precharges the filter before the loop closes. Low: version 1's loop, which closes from a discharged filter |
 | TM_EN | in | Each rise starts one measurement, latches TM_HI and clears COUNT, DONE and PASS. A fall ends test mode and clears DONE and PASS |
 | TM_HI | in | Low: the tester forces 0.35 V. High: the tester forces 0.75 V |
 | COUNT[7:0] | out | DIV rising edges over 32 reference cycles, saturating at 255 |
@@ -39,11 +44,15 @@ The sequencer adds these pins:
 | Mode | EN | TM_EN | What happens |
 |---|---|---|---|
 | Off | 0 | x | PFD reset, VCTL discharged, sequencer reset, test gate off |
-| Locking | 1 | 0 | The loop closes from VCTL = 0. DIV has no edges until the VCO starts, so the pump charges at full current |
+| Locking, FASTLOCK high | 1 | 0 | The controller raises PRE and holds the PFD reset. The precharge block charges the filter's C1 node to V_PRE, a replica of the VCO's offset (about 0.85 of 125 MHz at typ), and raises PRE_DONE, which releases the PFD at once. The controller drops PRE three REFBUF edges later. The loop closes from there |
+| Locking, FASTLOCK low | 1 | 0 | The loop closes from VCTL = 0. DIV has no edges until the VCO starts, so the pump charges at full current |
 | Test | 1 | 1 | OPEN and TG_ON rise 2 to 3 reference cycles after TM_EN. The sequencer waits 32 reference cycles for VCTL to settle, counts DIV over the next 32 (64 counts at 125 MHz) and raises DONE |
 
-Leaving test mode drops OPEN and TG_ON together, and the loop relocks from the forced voltage. EN low at
-any time returns to Off within one reference cycle.
+Leaving test mode drops OPEN and TG_ON together, and the loop relocks from the forced voltage, with the
+precharge off whatever FASTLOCK is: the aid runs only at a rise of EN. TM_EN high during the precharge
+ends it at once. If PRE_DONE never comes, the controller ends the aid 12 reference cycles after EN's
+synchronised rise and releases the PFD one cycle later. EN low at any time returns to Off within one
+reference cycle, and clears PRE at once.
 
 ### Tester procedure
 
@@ -69,33 +78,40 @@ estimated wire loads.
 | Parameter | Condition | Min | Typ | Max | Crossings | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | Output frequency | locked, REF 31.25 MHz | | 125.0 | | | MHz | |
-| Output frequency error | mean over 0.5 us after lock | 0.025 | 0.028 | 0.029 | 0.024 to 0.029 | % | extraction |
-| Lock time | from EN, filter discharged, to 1% and 150 ps | 925 | 1069 | 1269 | 765 to 1453 | ns | extraction |
-| TIE p-p | 0.5 us after lock, 20 mV 25 MHz ripple on VDDD | 129.6 | 143.4 | 147.8 | 128.0 to 144.2 | ps | extraction |
-| TIE p-p of the settled phase | last 0.5 us of the run, same ripple | 4.4 | 4.4 | 7.5 | 2.9 to 9.5 | ps | extraction |
+| Output frequency error | mean over 0.5 us after lock | 0.027 | 0.027 | 0.028 | 0.020 to 0.028 | % | extraction |
+| Lock time, FASTLOCK high | from EN, to 1% and 150 ps | 341 | 341 | 717 | 341 to 797 | ns | extraction |
+| Lock time, FASTLOCK low | from EN, filter discharged | | 1069 | | not run | ns | extraction, `make sim FASTLOCK=0` at typ only |
+| TIE p-p, FASTLOCK high | 0.5 us after lock, 20 mV 25 MHz ripple on VDDD | 131.6 | 131.6 | 147.5 | 116.9 to 144.2 | ps | extraction |
+| Phase moved in the output period before lock (v) | FASTLOCK high | 18.8 | 21.1 | 21.2 | 19.2 to 68.5 | ps | extraction |
+| TIE p-p of the settled phase | last 0.5 us of the run, same ripple | 4.2 | 4.7 | 9.2 | 4.5 to 10.0 | ps | extraction |
 | VCO frequency | VCTL 0.35 V | 16.4 | 16.4 | 30.3 | under 10 to 82.4 | MHz | schematic VCO |
 | VCO frequency | VCTL 0.75 V | 253.7 | 298.5 | 298.5 | 180.0 to 373.8 | MHz | schematic VCO |
 | VCO gain | at 125 MHz | 586 | 735 | 735 | 582 to 839 | MHz/V | schematic VCO |
-| Lock voltage | | 0.510 | 0.510 | 0.541 | 0.420 to 0.656 | V | schematic VCO |
-| Static phase offset | worst of VCTL 0.35, 0.55, 0.75 V | 17.5 | 17.5 | 24.2 | 16.3 to 42.2 | ps | extraction |
-| Static phase offset | 20 mismatch samples at typ, worst | | 48.9 | | | ps | extraction |
-| PFD reset pulse | both outputs high, VCTL 0.55 V | 171 | 234 | 354 | 189 to 354 | ps | extraction |
-| Test-mode count error | VCTL_PIN 0.5 V, against the VCO period | 0.13 | 0.13 | 0.50 | not run | counts | extraction, sequencer by d_cosim |
+| Lock voltage | | 0.510 | 0.510 | 0.541 | 0.420 to 0.655 | V | schematic VCO |
+| VCO once precharged | VCTL settled after DONE | 93.4 | 107.1 | 107.1 | 87.3 to 116.4 | MHz | schematic precharge and VCO, pump extracted |
+| DONE after EN | precharge | 152 | 190 | 242 | 158 to 241 | ns | same |
+| Precharge idle current | VDDA, PRE low, EN high | 1.3 | 3.1 | 8.8 | 1.3 to 9.5 | nA | schematic precharge |
+| Divider toggle | 1.5 times the VCO at VCTL = VDDA, no error | 469 | 657 | 762 | not run | MHz | schematic divider |
+| Static phase offset | worst of VCTL 0.35, 0.55, 0.75 V | 17.6 | 17.6 | 24.2 | 16.2 to 42.2 | ps | extraction |
+| Static phase offset | 20 mismatch samples at typ, worst | | 46.7 | | | ps | extraction |
+| PFD reset pulse | both outputs high, VCTL 0.55 V | 171 | 234 | 355 | 189 to 354 | ps | extraction |
+| Test-mode count error | VCTL_PIN 0.5 V, against the VCO period | 0.13 | 0.13 | 0.50 | not run | counts | extraction, logic by d_cosim |
 | Power | locked, both rails and IBIAS | 0.179 | 0.228 | 0.304 | not run | mW | extraction |
-| REF to CLKOUT delay | locked | 2441 | 2530 | 2600 | not run | ps | extraction |
+| REF to CLKOUT delay | locked | 2440 | 2529 | 2601 | not run | ps | extraction |
 
 Min and max are the least and the greatest of the three corners, so a figure whose typical is the least
 of the three shows the same value twice. The lock time, TIE, frequency error and power come from the pll
-bench, the VCO figures from the vco bench, the offsets and the reset pulse from the spo bench, and the
-count error from the testmode bench, all of the whole sign-off run described under Runs. The PFD's reset
+bench, the VCO figures from the vco bench, the offsets and the reset pulse from the spo bench, the
+precharge figures from the precharge bench, the divider from the div2 bench and the count error from
+the testmode bench, all of the CI run described under Runs, except the FASTLOCK-low lock time. The PFD's reset
 pulse at slow is over the 300 ps that the plan aimed for (doc/failures/pfd-reset_spread.md). No row reads
 it, and the static offset stays under 25 ps there. At two crossings the lock voltage leaves the plan's
 0.43 to 0.63 V window, but every lock and TIE row was met there.
 
 TIE here is settling residue. The TIE window opens at the lock instant, when the phase has just come
 within 150 ps of its settled value, and the phase then relaxes on a tail of about 100 ns
-(doc/loop_settling.md). The deterministic parts of the settled phase are small: 0.8 to 2.6 ps at 25 MHz
-(ripple), 0.9 to 3.1 ps at 31.25 MHz (doubled-edge spacing) and under 0.9 ps at 62.5 MHz (reference
+(doc/loop_settling.md). The deterministic parts of the settled phase are small: 0.8 to 2.5 ps at 25 MHz
+(ripple), 1.0 to 3.1 ps at 31.25 MHz (doubled-edge spacing) and under 1 ps at 62.5 MHz (reference
 feedthrough). Devices are silent in transient, so these figures hold no random jitter.
 
 ![Locking at the typical corner, transistors and loop model](lock_typ.png)
@@ -104,13 +120,51 @@ feedthrough). Devices are silent in transient, so these figures hold no random j
 
 ![Static phase offset against VCTL at the three corners](spo_vctl.png)
 
-The lock plot is the pll bench at typ from the whole sign-off run, with the loop model's phase error of
-the same run drawn over it (doc/plot_lock.py). The f(VCTL) curves are the model bench's VCO tables at the
+The lock plot is the pll bench at typ with FASTLOCK high (make compare-doubler's run on the files of
+commit 1486f9b, the circuit of the CI run), with the loop model's phase error from the model bench on
+commit 160fbd3 drawn over it (doc/plot_lock.py). VCTL rises on the precharge's ramp until DONE at
+0.24 us, the first comparisons' UP pulses kick it up across R1, and the phase enters the 150 ps band at
+0.39 us (dashed line). The f(VCTL) curves are the model bench's VCO tables at the
 three corners: CLKOUT with VCTL held through 100 Ohm, the divider and the 50 fF pad load attached, and
 IBVCO from the extracted pump (doc/plot_curves.py). The offset curves come from the model bench's pump
 table: the skew of DIV against REF2X at which one comparison leaves no net charge on the held VCTL. They
 agree with the spo bench's three points within 7.3 ps (29.2 against 21.9 ps at 0.75 V and slow). Below
 0.2 V the down source leaves saturation and the offset reaches about -500 ps, which the plot leaves out.
+
+## Fast lock
+
+With FASTLOCK high, every rise of EN runs the precharge (Modes). The precharge block (cells/precharge.spice)
+charges the filter's C1 node from VDDA through a PMOS current source of 117 to 158 uA over the corners,
+switched at VDDA, until a comparator finds VZ at V_PRE. V_PRE is IBVCO into a resistor of the same rppd
+as the VCO's reference, so it follows the VCO's offset over the corners. The block then latches its
+switch off and raises PRE_DONE, which releases the PFD at once. The controller (rtl/fast_lock.sv) drops
+PRE three REFBUF edges later, or after its time-out, and the block then draws under 10 nA. The charge
+switch never conducts with the pump's EN discharge (precharge_overlap, at EN's rise and at EN falling
+during the charge).
+
+| Figure | typ | slow | fast | Source |
+|---|---|---|---|---|
+| Lock time, FASTLOCK high | 341 ns | 717 ns | 493 ns | pll bench, CI run |
+| Lock time, FASTLOCK low | 1069 ns | | | `make sim CORNER=typ FASTLOCK=0` |
+| Relock after test mode, precharge off | 846 ns | | | `make mode-change` |
+| V_PRE, and the VCO once precharged | 0.486 V, 107.1 MHz | 0.472 V, 100.1 MHz | 0.492 V, 93.4 MHz | precharge bench, CI run |
+| DONE after EN | 190 ns | 242 ns | 152 ns | precharge bench, CI run |
+| Lock, model: pll bench's EN instant / worst over 8 EN instants and V_PRE +-20 mV | 378 / 654 ns | 730 / 798 ns | 490 / 554 ns | model bench |
+| Share of those 24 model runs with tie_pp over 150 ps | 12.5% | 4.2% | 8.3% | model bench |
+
+The charge time (about 190 ns at typ) is dead time for the lock, and about half of it. The loop
+without the doubler, precharged the same way, locks in 588 ns at typ on transistors, so the doubler's
+wider loop is what the rest of the lock shows ("Without the doubler"). Over the EN instants the model's
+worst lock at slow comes within 2 ns of the project's 800 ns row, and at the crossing ff_wcs the pll
+bench locks in 797 ns, where the precharge leaves the VCO at 87 MHz (doc/crossings.md). The turn-off
+of the precharge kicks the VCO's bias, so the VCO runs up to 0.5 MHz fast for about 100 ns of the
+lock's tail (doc/fast_lock.md, "Model against transistors"). doc/fast_lock.md holds the study that
+chose the precharge over the gear and set V_PRE.
+
+The divider bench (benches/div2_toggle.sp) first runs the VCO with VCTL at VDDA to find its highest
+frequency (438, 313 and 508 MHz at typ, slow and fast), then drives a second div2 from a pulse source
+through 200 Ohm at 1.5 times that, and at 10 MHz. div2 divides without error at 657, 469 and 762 MHz,
+so a VCO pushed to the top of its range by the aid does not stall the loop (R4).
 
 ## Loop model
 
@@ -123,100 +177,140 @@ that reads like its equations:
 | pfd | Two set-only flip-flops, cleared T_RST after both are set; edges during the reset are lost | pump deck: REF2X to UP, UP and DN overlap |
 | cp | Up and down currents against VCTL from a table, and the charge a comparison leaves at zero skew | pump deck: net charge per comparison at -2, 0 and +2 ns skew, at eight held VCTL values |
 | lpf | R1, C1, C2 updated exactly for a constant current between events | filter deck: admittance of the VCTL node at 10 kHz and 100 MHz |
-| vco | Phase integrator on the f(VCTL) table behind the V-to-I's first-order lag | VCO deck: held VCTL levels, then a 50 mV step |
-| div2 | Toggle after each rising CK | VCO deck: CK to DIV |
+| vco | Phase integrator on the f(VCTL) table behind the V-to-I's first-order lag; the ring stands still until VCTL first reaches V_RING_START | VCO deck: held VCTL levels, then a 50 mV step; precharge deck: the ring's first edge |
+| div2 | Toggle after each rising CK, from the cell's power-up state | VCO deck: CK to DIV; precharge deck: which CK edge first raises DIV |
+| precharge | I_PRE into the C1 node from T_START after EN until VZ reaches V_PRE, PFD released T_RELEASE later | precharge deck: the block with the pump, filter, VCO and divider attached |
+| bias_kick | An offset on the VCO's input against the time since PRE fell (three REF edges after DONE) | precharge deck: the VCO's frequency at a steady VCTL after PRE falls |
+| gear | Pump current times K and R1 over sqrt(K) until eight quiet comparisons (studied, not built) | none |
 
 The model bench (`python3 -m measure.model_bench`, a command bench in signoff/thistle_lock.toml) writes
-the three decks from the corner's header and the netlist that signoff hands it, so the drawn core is
+the decks from the corner's header and the netlist that signoff hands it, so the drawn core is
 simulated extracted. Each deck loads the blocks as the PLL does: the doubler drives the PFD, the divider
 drives the PFD's DIV input, and the pump works into VCTL with the top level's wire estimates. The bench
-then runs the model on the pll bench's case (the same reference, EN at 50 ns, filter discharged, run to
-4 us) and measures it with the same measure/pll.py.
+then runs the model on the pll bench's case (the same reference, EN at 50 ns, FASTLOCK high, run to
+4 us) and measures it with the same measure/pll.py. The figures below are from `signoff sim
+signoff/thistle_lock.toml model --corner CORNER` on the files of commit 160fbd3 (model, parameters from
+the extracted core); the transistor lock times are from the CI run under Runs.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Lock time, model | 1042 ns | 1242 ns | 882 ns |
-| Lock time, transistors (pll bench) | 1069 ns | 1269 ns | 925 ns |
-| Difference | 2.5% | 2.1% | 4.6% |
-| Acquisition (first 4-cycle frequency within 1%) and settling, model | 875 + 167 ns | 711 + 531 ns | 803 + 80 ns |
-| Residue at lock and TIE p-p, model (no ripple) | 147.5 / 146.8 ps | 141.6 / 139.4 ps | 148.7 / 149.8 ps |
+| Lock time, model, FASTLOCK high | 378 ns | 730 ns | 490 ns |
+| Lock time, transistors (pll bench), FASTLOCK high | 341 ns | 717 ns | 493 ns |
+| Difference | 11.0% | 1.9% | 0.5% |
+| Lock time, model, version 1 (FASTLOCK low) | 1018 ns | 1226 ns | 898 ns |
+| Acquisition (first 4-cycle frequency within 1%) and settling, model, FASTLOCK high | 299 + 80 ns | 475 + 255 ns | 363 + 128 ns |
+| Residue at lock and TIE p-p, model (no ripple) | 135.7 / 131.8 ps | 145.1 / 142.9 ps | 143.6 / 145.0 ps |
 | Up and down current at 0.55 V | 44.2 / 43.7 uA | 42.0 / 42.2 uA | 46.2 / 45.3 uA |
 | Up against down, worst over 0.35 to 0.75 V | 3.0% | 7.0% | 3.5% |
-| VCO gain and lock voltage | 745 MHz/V, 0.510 V | 581 MHz/V, 0.515 V | 652 MHz/V, 0.541 V |
-| V-to-I time constant | 3.3 ns | 3.1 ns | 3.3 ns |
+| VCO gain and lock voltage | 743 MHz/V, 0.510 V | 583 MHz/V, 0.515 V | 663 MHz/V, 0.541 V |
+| V-to-I time constant | 3.2 ns | 3.1 ns | 3.3 ns |
 | R1, C1, C2 with the node's loads | 2.58 k, 49.1 p, 3.12 pF | 2.83 k, 54.0 p, 3.42 pF | 2.36 k, 44.2 p, 2.84 pF |
+| V_PRE, and the VCO's fraction of 125 MHz there | 0.486 V, 0.86 | 0.473 V, 0.80 | 0.492 V, 0.75 |
+| Charge current, and DONE after EN | 138 uA, 191 ns | 117 uA, 242 ns | 158 uA, 152 ns |
+| VCTL of the ring's first edge; DIV first rises on CK edge | 0.409 V; second | 0.370 V; second | 0.391 V; second |
+| Phase margin with the PFD's sampling delay, version 1 | 44.2 deg | 47.4 deg | 46.5 deg |
 
-The specification holds the model to within 15% of the transistors at typical, and it is within 2.5%
-(model_lock_error_pct = 2.47). At slow the up current falls to 39.8 uA at 0.75 V, because VDDA at
-1.08 V leaves the PMOS source, switch and cascode about 0.33 V. That is where the 7.0% comes from.
+The specification holds the model to within 15% of the transistors at typical, and it is within
+11.0% (model_lock_error_pct). Version 1's loop agrees within 4.7% at typ (1018 against 1069 ns, `make
+sim FASTLOCK=0`). The model first missed the aided lock by 62.7%, because it left out the ring's start
+from standstill, the divider's power-up state and the bias kick that the precharge's turn-off leaves on
+the VCO (doc/failures/model-aided_lock_phase.md, doc/fast_lock.md). At slow the up current falls to
+39.8 uA at 0.75 V, because VDDA at 1.08 V leaves the PMOS source, switch and cascode about 0.33 V. That
+is where the 7.0% comes from.
 
 ### Sweeps
 
 The same bench moves Icp and Kvco by 5% either way around the extracted values (DR-3). Kvco is scaled
-about 125 MHz, so the lock voltage stays where it is.
+about 125 MHz, so the lock voltage stays where it is. With the precharge the lock at the pll bench's
+instant did not move by more than 0.01 ns in any of the four runs at any corner (lock_gain_spread_pct
+0.003% or less): the edge that enters the band stays the same output edge. Version 1's loop had moved
+by 5.2 to 7.3% for the same change.
 
-| Lock time, model | typ | slow | fast |
+The bench also moves EN over one reference period (eight instants) and V_PRE by 20 mV either way, at
+every corner (FL-1, FL-4):
+
+| Model, FASTLOCK high | typ | slow | fast |
 |---|---|---|---|
-| Extracted values | 1042 ns | 1242 ns | 882 ns |
-| Icp -5% / +5% | 1082 / 1026 ns | 1290 / 1226 ns | 922 / 858 ns |
-| Kvco -5% / +5% | 1050 / 1026 ns | 1242 / 1258 ns | 890 / 890 ns |
-| Spread of the five | 5.4% | 5.2% | 7.3% |
+| Lock at the pll bench's instant | 378 ns | 730 ns | 490 ns |
+| Worst over the 24 runs | 654 ns | 798 ns | 554 ns |
+| Spread of the 24 runs against the lock at the bench's instant | 89% | 63% | 49% |
+| Share of the 24 whose tie_pp passes 150 ps | 12.5% | 4.2% | 8.3% |
 
-The lock time moves by at most 7.3% over the five cases, so the typical point sits on a plateau and a
-model a few percent off in loop gain still agrees within 15%. The plan's behavioural loop had moved by
-17 to 18% for the same change.
+The worst at slow comes 2 ns under the project's 800 ns row, at V_PRE - 20 mV; at the block's own V_PRE
+the worst is 792 ns. The row holds at the pll bench's instant with margin, but not over the EN instants,
+and the share over 150 ps misses the 10% aim at typ.
 
 Reference steps are applied at 3 us, well after lock, and settling is timed with the lock criterion
 against the new reference.
 
 | Step, model | typ | slow | fast |
 |---|---|---|---|
-| Phase +1 ns / -1 ns, settling | 125 / 131 ns | 149 / 147 ns | 157 / 163 ns |
-| Frequency +0.5% / -0.5%, largest phase excursion | 119 / 121 ps | 142 / 144 ps | 130 / 131 ps |
+| Phase +1 ns / -1 ns, settling | 125 / 131 ns | 149 / 147 ns | 149 / 155 ns |
+| Frequency +0.5% / -0.5%, largest phase excursion | 119 / 121 ps | 142 / 144 ps | 129 / 129 ps |
 
 A 0.5% frequency step never takes the phase outside the 150 ps band, so its settling time is the first
 output edge after the step (4 ns).
 
 ### Without the doubler
 
-The same loop with the PFD on REF itself (31.25 MHz) and a divider of four, with the same pump and
-filter, locks in 1010 ns at typ, 1225 ns at slow and 1082 ns at fast, against 1042, 1242 and 882 ns with
-the doubler. At typ and fast it reaches the 1% band sooner (577 and 659 ns against 875 and 803 ns) and then settles
-more slowly (433 and 423 ns against 167 and 80 ns). At slow it reaches the band later (1009 ns against
-711 ns) and settles sooner, and the two lock times agree within 2%. So with this filter the doubler
-gives a faster final approach but not a shorter lock at typ. We read this as the slew of VCTL at the
-pump's average current setting most of the lock time, which the doubler does not change. The model
-runs were not repeated on transistors, and a filter sized for the doubled loop's wider bandwidth would
-be an architecture change with its own review.
+`make compare-doubler` runs the pll bench and the same circuit without the doubler (REF buffered
+straight into the PFD, two div2 in series, the same pump and filter; signoff/runs/compare_doubler.toml)
+at typ in both modes, beside the model bench. Transistor runs on the files of commit 1486f9b, the model
+run on those of commit 160fbd3; the circuit is the same in both. Core extracted (the PFD and pump
+without the doubler), other blocks on their schematics.
+
+| Loop at typ | Lock, transistors | TIE p-p | v | Lock, model |
+|---|---|---|---|---|
+| doubler, FASTLOCK high | 341 ns | 131.6 ps | 21.1 ps | 378 ns |
+| doubler, FASTLOCK low | 1069 ns | 143.7 ps | 23.4 ps | 1018 ns |
+| no doubler, FASTLOCK high | 588 ns | 192.5 ps | 75.0 ps | 586 ns |
+| no doubler, FASTLOCK low | 1004 ns | 179.6 ps | 61.1 ps | 1002 ns |
+
+In version 1 the doubler does not shorten the lock (1069 against 1004 ns): the slew of VCTL from a
+discharged filter sets most of it. With the precharge the slew is gone, and the doubled comparison
+rate shows: 341 against 588 ns, 42% less. Without the doubler tie_pp passes 150 ps in both modes at
+typ. In the model at slow and fast, and over the EN instants, the picture is less even (doc/fast_lock.md,
+"The aids compared"): at slow the aided loop without the doubler locks sooner (626 against 690 ns at
+the fraction 0.85).
 
 ## Mode change
 
 `make mode-change` (signoff/runs/mode_change.toml, benches/mode_change.sp) runs the whole circuit at typ
-with the core extracted and the sequencer through d_cosim: lock from EN at 50 ns, TM_EN high from 1.6 to
-4.0 us with TM_HI high and 0.75 V forced through 50 Ohm, then TM_EN low and the relock. It ended in
-SIGNOFF PASS (both of its own rows met) in 22 minutes on one thread.
+with the core extracted and the logic through d_cosim: lock from EN at 50 ns with FASTLOCK high, TM_EN
+high from 1.6 to 4.0 us with TM_HI high and 0.75 V forced through 50 Ohm, then TM_EN low and the
+relock, which runs with the precharge off. On the files of commit 1486f9b it ended in SIGNOFF PASS
+(both of its own rows met) in 52 minutes on one thread, on a machine shared with other runs.
 
 | Figure | Value |
 |---|---|
-| Lock time from EN (no ripple) | 1053 ns |
+| Lock time from EN, FASTLOCK high (no ripple) | 341 ns |
 | DONE after TM_EN's rise | 2260 ns |
 | COUNT, expected from the DIV period | 153, 153.10 |
 | PASS | 1 |
-| Relock time after TM_EN's fall, from 0.75 V | 846 ns |
-| Residue at relock, TIE p-p after relock | -142.2 ps, 144.4 ps |
+| Relock time after TM_EN's fall, from 0.75 V, precharge off | 846 ns |
+| Residue at relock, TIE p-p after relock | -142.5 ps, 145.3 ps |
 
-The relock comes from above, so the residue is negative, and it takes less time than the first lock
-because VCTL starts 0.24 V from its lock voltage instead of 0.51 V.
+The relock comes from above, so the residue is negative, and it takes less time than version 1's first
+lock (1069 ns) because VCTL starts 0.24 V from its lock voltage instead of 0.51 V.
 
-## Test sequencer
+## Logic
+
+rtl/thistle_logic.sv holds the test sequencer (rtl/tm_seq.sv) and the fast-lock controller
+(rtl/fast_lock.sv); OPEN is high while either holds the PFD. Figures from the CI run under Runs.
 
 | Check | Result | Source |
 |---|---|---|
-| Self-checking bench (tb/tm_seq_tb.sv) | 0 failures in 294 checks | Icarus, RTL with the model's VCO and divider |
-| Reset test (tb/tm_seq_reset_tb.sv) | 0 output bits unknown after reset | Icarus, RTL |
-| Routing and antenna violations | 0 | stock OpenROAD flow (flow/run.py) |
-| Setup / hold slack, slow Liberty (1.08 V, 125 C), 5% derate | 1.326 / 0.268 ns | OpenSTA on the routed block |
-| Setup / hold slack, fast Liberty (1.32 V, -40 C), 5% derate | 2.314 / 0.114 ns | OpenSTA on the routed block |
+| Self-checking benches (tb/tm_seq_tb.sv, tb/fast_lock_tb.sv), row logic_bench | 0 failures in 576 checks (294 and 282) | Icarus, RTL with the model's VCO and divider |
+| Reset test (tb/thistle_logic_reset_tb.sv), row logic_reset | 0 output bits unknown after reset | Icarus, RTL |
+| Routing and antenna violations | 0 | stock OpenROAD flow (flow/run.py) on thistle_logic |
+| Setup / hold slack, slow Liberty (1.08 V, 125 C), 5% derate | 1.252 / 0.273 ns | OpenSTA on the routed block |
+| Setup / hold slack, fast Liberty (1.32 V, -40 C), 5% derate | 2.279 / 0.116 ns | OpenSTA on the routed block |
+
+The controller's bench drives pre_done from a stand-in for the precharge block and checks the aid at
+every rise of EN with FASTLOCK high: PRE and the PFD hold until pre_done, hold dropping on pre_done at
+once, PRE ending within three reference cycles of pre_done, the time-out at the 14th REFBUF edge when
+pre_done never comes, EN low and TM_EN high during the precharge, FASTLOCK low (no aid), precharges of
+20 to 330 ns at several EN phases, and OPEN high whenever PRE is high and pre_done low.
 
 The bench forces VCTL by inverting the typical VCO table, so that DIV gives exactly the count it wants:
 51 and 52 with TM_HI low, 76 and 77 with TM_HI high, more than 255 (saturation), and none at all. It runs
@@ -252,13 +346,20 @@ PASS with zero DRC errors, an LVS match and its row met. Every block has its sub
 | vco | Seven current-starved inverters. The ring current is I0 + I(VCTL) - I(VREF), where VREF is IBVCO through 55 kOhm of rppd and both V-to-I devices sit on 15.6 kOhm, so the thresholds cancel and the offset follows the resistors. The ring runs at 1.16 times the summing current |
 | div2 | TSPC toggle flip-flop behind two VDDD inverters that restore the clock swing across the rail split |
 | tgate | T-switch of two transmission gates with the middle node held at VDDA/2 while off (under 0.6 nA of leakage at fast) |
+| precharge | PMOS current source of twelve diode units, switched at VDDA, into the C1 node; a pseudo-differential comparator of VZ against V_PRE (IBVCO into 44 kOhm of rppd, the same resistor as the VCO's reference); a latch cleared by PRE low; every NMOS that is off while idle doubled in series against leakage |
 
 ## Runs
 
 | Run | What it gave |
 |---|---|
-| `signoff run signoff/thistle_lock.toml` on the files of commit ccaef50, 8 cores | SIGNOFF PASS: every row and the goal met, three planted faults caught. Source of the electrical table, the loop model tables, the sequencer table and the three curve plots |
-| `bash .ci/run` in a fresh clone of commit fe79b5e, empty HOME | exit 0 in 22.9 minutes on 8 cores, every configuration SIGNOFF PASS, every figure as in the run above |
-| `make mode-change` on the same files as the first run | SIGNOFF PASS, the mode-change table |
-| `make crossings` on the files of commit 6287fdc | SIGNOFF PASS, the Crossings column (doc/crossings.md) |
-| `make layout` on the files of commit f15edf0 | the three block configurations SIGNOFF PASS, the layout table |
+| `bash .ci/run` in a fresh clone of commit 160fbd3, empty HOME, 8 cores | exit 0 in 41.4 minutes: the four configurations SIGNOFF PASS, every row and the goal met, five planted faults caught, 140 pytest tests passed. Source of the electrical table, the fast-lock table's CI rows, the loop model's transistor lock times, the logic table and the two curve plots |
+| `signoff sim signoff/thistle_lock.toml model --corner CORNER` on the files of commit 160fbd3, typ, slow and fast | the loop model tables and sweeps (the same figures as the CI run's model bench) |
+| `bash .ci/run` in a fresh clone of commit 9ac5b90, empty HOME, 8 cores | exit 0 in 39.6 minutes, the same verdicts and the same figures as the run above |
+| `make sim CORNER=typ FASTLOCK=0` on the files of commit 1486f9b | version 1's lock time at typ (1069 ns) |
+| `make compare-doubler` on the files of commit 1486f9b (transistors), model run on commit 160fbd3 | the comparison without the doubler and the lock plot |
+| `make mode-change` on the files of commit 1486f9b | SIGNOFF PASS, the mode-change table |
+| `make crossings` on the files of commit 1486f9b | SIGNOFF PASS, the Crossings column (doc/crossings.md) |
+| `make layout` on the files of commit f15edf0 | the three block configurations SIGNOFF PASS, the layout table; the layout is unchanged since, and the CI run gave the same block figures |
+
+Commits 1486f9b and 160fbd3 hold the same circuit, benches and logic; 160fbd3 changed the loop model,
+its bench and the make targets' printing.
