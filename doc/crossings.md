@@ -84,6 +84,6 @@ same crossings, with tie_pp from 128.0 to 144.2 ps.
 ## Not run
 
 The testmode bench was not run at the crossings: the test-mode count is a count of the VCO against the
-same run's VCO period, which the vco bench's range already covers, and the test gate's own figures are in
-the table. The divider's upper toggle limit has its own bench (benches/div2_toggle.sp, row div2_toggle) at the
-three sign-off corners (762 MHz at fast); it is not repeated at the crossings.
+same run's VCO period, which the vco bench's range already covers, and the test gate's own figures are
+in the table. The divider's upper toggle limit has its own bench (benches/div2_toggle.sp, row
+div2_toggle) at the three sign-off corners (762 MHz at fast); it is not repeated at the crossings.

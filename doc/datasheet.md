@@ -102,11 +102,11 @@ estimated wire loads.
 Min and max are the least and the greatest of the three corners, so a figure whose typical is the least
 of the three shows the same value twice. The lock time, TIE, frequency error and power come from the pll
 bench, the VCO figures from the vco bench, the offsets and the reset pulse from the spo bench, the
-precharge figures from the precharge bench, the divider from the div2 bench and the count error from
-the testmode bench, all of the CI run described under Runs, except the FASTLOCK-low lock time. The PFD's reset
-pulse at slow is over the 300 ps that the plan aimed for (doc/failures/pfd-reset_spread.md). No row reads
-it, and the static offset stays under 25 ps there. At two crossings the lock voltage leaves the plan's
-0.43 to 0.63 V window, but every lock and TIE row was met there.
+precharge figures from the precharge bench, the divider from the div2 bench and the count error from the
+testmode bench, all of the CI run described under Runs, except the FASTLOCK-low lock time. The PFD's
+reset pulse at slow is over the 300 ps that the plan aimed for (doc/failures/pfd-reset_spread.md). No
+row reads it, and the static offset stays under 25 ps there. At two crossings the lock voltage leaves
+the plan's 0.43 to 0.63 V window, but every lock and TIE row was met there.
 
 TIE here is settling residue. The TIE window opens at the lock instant, when the phase has just come
 within 150 ps of its settled value, and the phase then relaxes on a tail of about 100 ns
@@ -133,14 +133,14 @@ agree with the spo bench's three points within 7.3 ps (29.2 against 21.9 ps at 0
 
 ## Fast lock
 
-With FASTLOCK high, every rise of EN runs the precharge (Modes). The precharge block (cells/precharge.spice)
-charges the filter's C1 node from VDDA through a PMOS current source of 117 to 158 uA over the corners,
-switched at VDDA, until a comparator finds VZ at V_PRE. V_PRE is IBVCO into a resistor of the same rppd
-as the VCO's reference, so it follows the VCO's offset over the corners. The block then latches its
-switch off and raises PRE_DONE, which releases the PFD at once. The controller (rtl/fast_lock.sv) drops
-PRE three REFBUF edges later, or after its time-out, and the block then draws under 10 nA. The charge
-switch never conducts with the pump's EN discharge (precharge_overlap, at EN's rise and at EN falling
-during the charge).
+With FASTLOCK high, every rise of EN runs the precharge (Modes). The precharge block
+(cells/precharge.spice) charges the filter's C1 node from VDDA through a PMOS current source of 117 to
+158 uA over the corners, switched at VDDA, until a comparator finds VZ at V_PRE. V_PRE is IBVCO into a
+resistor of the same rppd as the VCO's reference, so it follows the VCO's offset over the corners. The
+block then latches its switch off and raises PRE_DONE, which releases the PFD at once. The controller
+(rtl/fast_lock.sv) drops PRE three REFBUF edges later, or after its time-out, and the block then draws
+under 10 nA. The charge switch never conducts with the pump's EN discharge (precharge_overlap, at EN's
+rise and at EN falling during the charge).
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|

@@ -34,14 +34,15 @@ instant, 654, 798 and 554 ns at worst over the EN instants and V_PRE +-20 mV, an
 of those 24 runs pass 150 ps of TIE. The 800 ns row therefore has almost no margin at slow over the
 EN instants: 798 ns at V_PRE - 20 mV and 792 ns at the block's own V_PRE.
 
-The charge time is dead time for the lock: 52 pF to 0.49 V at 138 uA takes about 185 ns, about half
-of the lock at typ, and the 500 ns aim at typ is met at the pll bench's instant (378 ns in the model,
-341 ns on transistors) but not at every EN instant (598 ns in the model bench at the block's V_PRE). With 300 uA the same operating
-point locks in 530, 638 and 460 ns at worst over the EN instants at typ, slow and fast, and 4, 0 and
-12% of the 24 runs with V_PRE +-20 mV pass 150 ps (tables under "Choosing the fraction"). The earlier
-model had shown a quarter to a half of the EN instants failing tie_pp at fast with 300 uA, which is
-why the block kept its current. The corrected model does not show that, so a larger charge current
-is the next step for margin on the 800 ns row; it has not been built or run on transistors.
+The charge time is dead time for the lock: 52 pF to 0.49 V at 138 uA takes about 185 ns, about half of
+the lock at typ, and the 500 ns aim at typ is met at the pll bench's instant (378 ns in the model, 341
+ns on transistors) but not at every EN instant (598 ns in the model bench at the block's V_PRE). With
+300 uA the same operating point locks in 530, 638 and 460 ns at worst over the EN instants at typ, slow
+and fast, and 4, 0 and 12% of the 24 runs with V_PRE +-20 mV pass 150 ps (tables under "Choosing the
+fraction"). The earlier model had shown a quarter to a half of the EN instants failing tie_pp at fast
+with 300 uA, which is why the block kept its current. The corrected model does not show that, so a
+larger charge current is the next step for margin on the 800 ns row; it has not been built or run on
+transistors.
 
 ## How the aided lock goes
 
@@ -119,8 +120,8 @@ and fast:
   about 70 ns more worst lock at slow (786 against 718 ns).
 
 The block itself lands at 0.80 at slow, on the long side of the step, which is why the model bench's
-worst at slow is 798 ns. A V_PRE that comes out low costs lock time, and at slow it can cost the 800 ns row. One
-that comes out high could start the VCO above 125 MHz.
+worst at slow is 798 ns. A V_PRE that comes out low costs lock time, and at slow it can cost the 800 ns
+row. One that comes out high could start the VCO above 125 MHz.
 
 The same operating point against V_PRE 20 mV either way, each over the eight EN instants:
 
@@ -223,10 +224,10 @@ the band as well as against the margin.
 The precharge is a current I_PRE into VZ from T_START after EN's rise until VZ reaches V_PRE, and the
 PFD is released T_RELEASE after that. The model bench reads all four from a block simulation of the
 precharge cell at the corner, with the pump's IBVCO and EN discharge, the filter and the VCO attached
-(V_PRE is VZ where the current into the filter falls below half its peak). A time-out releases the
-PFD 480 ns after EN if VZ never gets there. The controller's time-out ends the aid a little
-earlier, at the 14th REFBUF edge after EN (416 to 448 ns), which no model run reaches. The filter takes current into either node, and its update is exact for constant
-currents, as before.
+(V_PRE is VZ where the current into the filter falls below half its peak). A time-out releases the PFD
+480 ns after EN if VZ never gets there. The controller's time-out ends the aid a little earlier, at the
+14th REFBUF edge after EN (416 to 448 ns), which no model run reaches. The filter takes current into
+either node, and its update is exact for constant currents, as before.
 
 The ring stands still until VCTL first reaches V_RING_START, the divider starts in the state DIV_START,
 and from the third REF rise after DONE the VCO's input carries the bias kick of kick.table (see "Model

@@ -18,8 +18,8 @@ VCO's bias nodes:
 With the first two put in, the model's DIV edges fell within 0.31 ns of the transistors' through the
 whole lock, and the UP pulses of the first eight comparisons agreed within 0.32 ns. The lock still came
 out at 426 ns (25%), because the transistors' phase error then fell from 470 to 100 ps in four
-comparisons while the model's only fell from 450 to 330 ps. That gap was the bias kick: the ring ran up to 0.5 MHz
-fast for about 100 ns after PRE fell.
+comparisons while the model's only fell from 450 to 330 ps. That gap was the bias kick: the ring ran up
+to 0.5 MHz fast for about 100 ns after PRE fell.
 
 The model bench now takes all three from the precharge block's own simulation at the corner, which
 has the VCO and the divider attached. It reads the VCTL of the ring's first CK edge (V_RING_START), which
