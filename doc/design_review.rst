@@ -215,7 +215,8 @@ FL-3 by construction. R4 to R6 come from the review of the previous landing.
        extracted, and the post's source line never reached the console.
      - degrades the record
      - `make sim` and `make testmode` print every figure of the run again, then one line naming the
-       blocks that were extracted and those on their schematics (measure/show.py).
+       blocks that were extracted and those on their schematics (measure/show.py), also when a row is
+       missed (FASTLOCK=0), and still exit with signoff's status.
      - tests/test_show.py and tests/test_post.py.
    * - R6
      - `make testmode` had no TM_HI, so the tester's second measurement (0.75 V, PASS at 77 counts)
