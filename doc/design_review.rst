@@ -201,8 +201,8 @@ FL-3 by construction. R4 to R6 come from the review of the previous landing.
      - degrades the CI budget
      - Only FASTLOCK high runs in CI, and the pll run ends at 1.8 us (lock, the 0.5 us window, the
        settled tail). FASTLOCK low is `make sim FASTLOCK=0`, recorded in the datasheet. The model bench
-       runs its precharge deck beside its VCO deck. Still open: CI took 39.6 minutes on 8 cores in a
-       clean clone (README, "CI time").
+       runs its precharge deck beside its VCO deck. Still open: CI took 36.7 to 39.6 minutes on 8
+       cores in a clean clone (README, "CI time").
      - .ci/run timed in a clean clone (README).
    * - R4
      - Nothing checked the divider's upper toggle limit, and an aid that overshoots the VCO past it

@@ -38,8 +38,8 @@ doc/datasheet.md).
 The figures come from `bash .ci/run` in a fresh clone of commit 160fbd3, with an empty HOME and nothing
 beside the clone: the four configurations in signoff/ each ended in SIGNOFF PASS, 140 pytest tests
 passed, the rules script found no violation, and the five planted faults were caught. It took 41.4
-minutes on 8 cores, over the 30 minutes that CI aims at; the same check on commit 9ac5b90 gave the same
-figures in 39.6 minutes (see "CI time" below). Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
+minutes on 8 cores, over the 30 minutes that CI aims at; the same check on commits 9ac5b90 and 52496b1
+(docs since) gave the same figures in 39.6 and 36.7 minutes (see "CI time" below). Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
 -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |
@@ -121,12 +121,13 @@ configuration, and 1.4 for the build, the tests and the three block configuratio
 by throughput (about 155 job-minutes on 8 slots, 47 of them the testmode bench's 2.6 us at three
 corners), and the faults by the model bench and the precharge bench of two faults (the specification
 wants one circuit fault to move a model figure), which ran their three corners in two or three waves.
-After the model bench was made to run its precharge deck beside its VCO deck, the same check on commit
-9ac5b90 took 39.6 minutes (21.7 of rows, 16.6 of faults) with every figure the same. signoff was seen to
-start the benches in the order of the rows in the locked limits, so the testmode bench, the longest at
-15 minutes a corner, starts only after the pll and spo runs, and the rows cannot end much before 21
-minutes on 8 cores. CI is therefore over its 30-minute aim by about ten minutes; cutting the testmode,
-precharge or model benches' work would change their figures and has not been done.
+After the model bench was made to run its precharge deck beside its VCO deck, the same check took 39.6
+minutes on commit 9ac5b90 (21.7 of rows, 16.6 of faults) and 36.7 minutes on commit 52496b1 (21.2 of
+rows, 14.3 of faults), with every figure the same. signoff was seen to start the benches in the order of
+the rows in the locked limits, so the testmode bench, the longest at 15 minutes a corner, starts only
+after the pll and spo runs, and the rows cannot end much before 21 minutes on 8 cores. CI is therefore
+over its 30-minute aim by seven to ten minutes; cutting the testmode, precharge or model benches' work
+would change their figures and has not been done.
 
 ![Locking at the typical corner with FASTLOCK high, transistors and loop model](doc/lock_typ.png)
 

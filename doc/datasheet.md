@@ -355,6 +355,7 @@ PASS with zero DRC errors, an LVS match and its row met. Every block has its sub
 | `bash .ci/run` in a fresh clone of commit 160fbd3, empty HOME, 8 cores | exit 0 in 41.4 minutes: the four configurations SIGNOFF PASS, every row and the goal met, five planted faults caught, 140 pytest tests passed. Source of the electrical table, the fast-lock table's CI rows, the loop model's transistor lock times, the logic table and the two curve plots |
 | `signoff sim signoff/thistle_lock.toml model --corner CORNER` on the files of commit 160fbd3, typ, slow and fast | the loop model tables and sweeps (the same figures as the CI run's model bench) |
 | `bash .ci/run` in a fresh clone of commit 9ac5b90, empty HOME, 8 cores | exit 0 in 39.6 minutes, the same verdicts and the same figures as the run above |
+| `bash .ci/run` in a fresh clone of commit 52496b1, empty HOME, 8 cores | exit 0 in 36.7 minutes, the same verdicts and the same figures |
 | `make sim CORNER=typ FASTLOCK=0` on the files of commit 1486f9b | version 1's lock time at typ (1069 ns) |
 | `make compare-doubler` on the files of commit 1486f9b (transistors), model run on commit 160fbd3 | the comparison without the doubler and the lock plot |
 | `make mode-change` on the files of commit 1486f9b | SIGNOFF PASS, the mode-change table |
