@@ -206,7 +206,6 @@ def ring_start(time, en, ck, div, vctl, ck_threshold, div_threshold):
     return {"v_ring_start": float(np.interp(ck_rises[0], time, vctl)), "div_start": float(before - 1)}
 
 
-
 def bias_kick(time, ck, vctl, t_fall, kvco, ck_threshold, step=5e-9, length=300e-9, tail=50e-9):
     """The VCO's input offset (V) against the time since the precharge request fell, at steps of
     step over length: each CK period's frequency less the mean of the last tail of the run, less

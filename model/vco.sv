@@ -98,8 +98,9 @@ module vco #(
     // Each step adds f x STEP to the phase, and ck toggles at the interpolated instant of every
     // half cycle, so edge times do not snap to the step. The ring starts from standstill: it holds
     // ck low until VCTL first reaches V_START, gives its first rise there, and runs from then on.
-    // The ring's own block simulation gives V_START; below it the ring's start-up has not grown to
-    // a full swing yet, although the table, taken with the ring already running, has a frequency.
+    // The precharge block's simulation, with the ring attached, gives V_START; below it the ring's
+    // start-up has not grown to a full swing yet, although the table, taken with the ring already
+    // running, has a frequency there.
     always begin
         #(STEP_NS);
         v_in      = v_in + (vctl - v_in) * (1.0 - $exp(-STEP_NS / TAU_NS));
