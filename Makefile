@@ -6,6 +6,7 @@ RIPPLE ?= 20mV
 VCTL ?= 0.5
 FASTLOCK ?= 1
 TM_HI ?= 0
+EN_AT ?= 50n
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
@@ -13,7 +14,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 CORE := doubler pfd cp
 CORE_GDS := $(CORE:%=build/layout/%.gds)
 
-.PHONY: all core sim testmode test pytest rules signoff pending layout crossings model-compare mode-change compare-doubler clean
+.PHONY: all core sim testmode test pytest rules signoff pending layout crossings model-compare mode-change compare-doubler release-mismatch aligned clean
 
 all: rtl core
 
@@ -39,8 +40,8 @@ build/layout/%.gds: layout/%.tcl layout/rppd_extblock.py
 sim: all
 	@test "$(RIPPLE)" = "20mV" || { echo "make sim: the pll bench runs with RIPPLE=20mV only"; exit 2; }
 	@status=0; \
-	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER) --at fastlock=$(FASTLOCK) --out build/sim/pll-$(CORNER)-fastlock$(FASTLOCK) || status=$$?; \
-	$(PYTHON) -m measure.show build/sim/pll-$(CORNER)-fastlock$(FASTLOCK) pll && exit $$status
+	signoff sim signoff/thistle_lock.toml pll --corner $(CORNER) --at fastlock=$(FASTLOCK) --at en_at=$(EN_AT) --out build/sim/pll-$(CORNER)-fastlock$(FASTLOCK)-$(EN_AT) || status=$$?; \
+	$(PYTHON) -m measure.show build/sim/pll-$(CORNER)-fastlock$(FASTLOCK)-$(EN_AT) pll && exit $$status
 
 testmode: all
 	@status=0; \
@@ -95,9 +96,29 @@ compare-doubler: all
 	for pid in $$pids; do wait $$pid || echo "make compare-doubler: a run missed a row or failed; see $(COMPARE)-*.log"; done
 	@$(PYTHON) -m measure.compare_doubler $(COMPARE)
 
+# The aligned start's release bench over 20 mismatch samples at typ, run once by hand, never by CI.
+release-mismatch: all
+	signoff sim signoff/thistle_lock.toml release --corner typ --samples 20 --out build/release-mismatch
+
+# The pll bench with the aligned start in the top level, at three corners and two enable instants,
+# run once by hand, never by CI.
+aligned: all
+	signoff run signoff/runs/aligned_start.toml
+
 # The whole circuit through a test-mode measurement and back, run once by hand, never by CI.
 mode-change: all
 	signoff run signoff/runs/mode_change.toml
+
+# The aligned start's means on the loop model, from the model bench at three corners, run once by
+# hand, never by CI. Every corner's bench runs first, then the study's sweep of EN instants.
+STUDY := build/aligned-study
+aligned-study: all
+	@set -e; for corner in typ slow fast; do \
+	  signoff sim signoff/thistle_lock.toml model --corner $$corner --out $(STUDY)/model-$$corner; \
+	done
+	$(PYTHON) -m measure.fast_lock_study $(STUDY)/model-typ $(STUDY)/model-slow $(STUDY)/model-fast \
+	    --work $(STUDY)/work --tables aligned --means start,aligned,trim,damping,period,own \
+	    --release $(STUDY)/model-typ $(STUDY)/model-slow $(STUDY)/model-fast
 
 clean:
 	rm -rf build

@@ -13,15 +13,15 @@ rhold hold vctl 100
 ib ibias 0 10u
 vpump pump 0 0.55
 xcp 0 0 vddd ibias ibvco pump vdda 0 cp
-xvco vctl ibvco ck clkout vdda 0 vco
-xdiv ck div vddd 0 div2
+xvco vctl ibvco vdda ck clkout vdda 0 vco
+xdiv ck vddd div vddd 0 div2
 cdiv div 0 5f
 cout clkout 0 50f
 
 * divider under test, from a pulse source through 200 Ohm; the period is set between runs
 vck cksrc 0 pulse(0 {vdda} 2n 60p 60p 0.94n 2n)
 rck cksrc cktest 200
-xdut cktest divtest vddd 0 div2
+xdut cktest vddd divtest vddd 0 div2
 cdivtest divtest 0 5f
 
 .control

@@ -14,10 +14,10 @@ alogic_in [clk_ref clk_div rst_n tm_en tm_hi fastlock pre_done]
 
 * Verilog vector ports map most significant bit first.
 alogic [logic_clk_ref logic_clk_div logic_rst_n logic_tm_en logic_tm_hi logic_fastlock logic_pre_done]
-+ [logic_open logic_tg_on logic_pre logic_count7 logic_count6 logic_count5 logic_count4
++ [logic_open logic_tg_on logic_pre logic_arm logic_count7 logic_count6 logic_count5 logic_count4
 + logic_count3 logic_count2 logic_count1 logic_count0 logic_done logic_pass] logic_cosim
 
-alogic_out [logic_open logic_tg_on logic_pre logic_count7 logic_count6 logic_count5 logic_count4
+alogic_out [logic_open logic_tg_on logic_pre logic_arm logic_count7 logic_count6 logic_count5 logic_count4
 + logic_count3 logic_count2 logic_count1 logic_count0 logic_done logic_pass]
-+ [open_d tg_on_d pre_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ [open_d tg_on_d pre_d arm_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
 + done_d pass_d] logic_dac

@@ -7,6 +7,9 @@
 .param fastlock=1
 .csparam fastlock_on={fastlock}
 
+* EN's instant, moved by the second run of the rows that hold at every enable instant
+.param en_at=50n
+
 * supplies
 * The ripple is a 25 MHz trapezoid with 1 ns edges in series with the digital rail.
 Vdda vdda 0 {vdda}
@@ -17,8 +20,8 @@ Vripple vddd vddd_dc pulse(-10m 10m 0 1n 1n 19n 40n)
 Vref ref_src 0 pulse(0 {vdd} 20n 100p 100p 15.9n 32n)
 Rref ref_src ref 50
 
-* enable at 50 ns from a 50 Ohm driver (EN is the rst_n net)
-Ven en_src 0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
+* enable from a 50 Ohm driver (EN is the rst_n net)
+Ven en_src 0 pulse(0 {vdd} {en_at} 100p 100p 10u 20u)
 Ren en_src rst_n 50
 
 * tester pins idle, mode pin from the bench
@@ -50,6 +53,7 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends bench_inv
 
 .save v(ref) v(rst_n) v(clkout) v(clk_div) v(xdut.vctl) v(vdda) v(vddd) vdda#branch vddd#branch
+.save v(xdut.ref2x) v(open) v(pre) v(xdut.xvco.vref)
 .control
 set filetype=binary
 * XSPICE cuts trtol to 1 when the sequencer's A devices are present, which slows the run;
@@ -71,6 +75,10 @@ echo "power_mw = $&power_mw"
 let en = v(rst_n)
 let div = v(clk_div)
 let vctl = v(xdut.vctl)
-write pll.raw time v(ref) en v(clkout) div vctl
+let ref2x = v(xdut.ref2x)
+let open = v(open)
+let pre = v(pre)
+let vref = v(xdut.xvco.vref)
+write pll.raw time v(ref) en v(clkout) div vctl ref2x open pre vref
 .endc
 .end

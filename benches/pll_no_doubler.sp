@@ -43,11 +43,11 @@ xrb4 ref1x ref_n 0 0 sg13_lv_nmos w=1u l=0.13u
 xrb5 clk_ref ref_n vddd vddd sg13_lv_pmos w=1.2u l=0.13u
 xrb6 clk_ref ref_n 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xpfd ref1x clk_div rst_n open up dn vddd 0 pfd
-xdiva ck div_half vddd 0 div2
-xdivb div_half clk_div vddd 0 div2
+xdiva ck vddd div_half vddd 0 div2
+xdivb div_half vddd clk_div vddd 0 div2
 xcp up dn rst_n ibias ibvco vctl vdda 0 cp
 xlpf vctl vz 0 lpf
-xvco vctl ibvco ck clkout vdda 0 vco
+xvco vctl ibvco vdda ck clkout vdda 0 vco
 xtgate vctl_pin vctl tg_on vdda 0 tgate
 xprecharge pre rst_n ibvco vz pre_done vddd vdda 0 precharge
 Cout clkout 0 50f

@@ -25,8 +25,8 @@ xcp 0 0 en ibias ibvco vctl vdda 0 cp
 * device under test with the filter and the oscillator
 xpre pre en ibvco vz done vddd vdda_pre 0 precharge
 xlpf vctl vz 0 lpf
-xvco vctl ibvco ck clkout vdda 0 vco
-xdiv ck div vddd 0 div2
+xvco vctl ibvco vdda ck clkout vdda 0 vco
+xdiv ck vddd div vddd 0 div2
 cdiv div 0 5f
 cout clkout 0 50f
 
@@ -55,7 +55,7 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends bench_inv
 
 .save v(vdda) v(vddd) v(en) v(done) v(vz) v(clkout) v(xpre.vpre) v(xpre.swg) v(xcp.enb) i(vmeter)
-.save v(xpre2.swg) v(xcp2.enb)
+.save v(xpre2.swg) v(xcp2.enb) v(xvco.vref) @n.xpre.xchg.nsg13_lv_pmos[ids]
 .control
 tran 20p 960n
 
@@ -64,11 +64,28 @@ let ha = v(vdda)[0]/2
 meas tran t_en when v(en)=$&hd rise=1
 meas tran t_done when v(done)=$&hd rise=1 to=400n
 let t_done_ns = (t_done - t_en)*1e9
-meas tran v_ref find v(xpre.vpre) at=$&t_done
+
+* charge current: the charge source's drain current while its switch gate is below half VDDA
+meas tran t_sw_on when v(xpre.swg)=$&ha fall=1
+meas tran t_sw_end when v(xpre.swg)=$&ha rise=1 from=$&t_sw_on
+let i_source = @n.xpre.xchg.nsg13_lv_pmos[ids]
+meas tran i_charge avg i_source from=$&t_sw_on to=$&t_sw_end
+let i_charge_ua = abs(i_charge)*1e6
+
+* V_PRE is read 2 ns before the switch turns off, because the switch and latch edges pull it
+* down by 30 to 50 mV until DONE
+let t_ref = t_sw_end - 2n
+meas tran v_ref find v(xpre.vpre) at=$&t_ref
 meas tran vz_done find v(vz) at=$&t_done
 meas tran vz_peak max v(vz) from=20n to=600n
 let overshoot_mv = (vz_peak - v_ref)*1e3
 let vz_after_done_mv = (vz_peak - vz_done)*1e3
+
+* bias kick: the VCO's VREF against its mean over the 20 ns before PRE falls
+meas tran vref_before avg v(xvco.vref) from=380n to=400n
+let vref_step = abs(v(xvco.vref) - vref_before)
+meas tran vref_kick max vref_step from=400n to=800n
+let kick_mv = vref_kick*1e3
 
 * switch off before DONE: the last time its gate came within 0.1 V of VDDA
 let vsw_off = v(vdda)[0] - 0.1
@@ -108,6 +125,8 @@ echo "f_start_mhz = $&f_start_mhz"
 echo "overshoot_mv = $&overshoot_mv"
 echo "vz_after_done_mv = $&vz_after_done_mv"
 echo "t_off_to_done_ps = $&t_off_to_done_ps"
+echo "i_charge_ua = $&i_charge_ua"
+echo "kick_mv = $&kick_mv"
 echo "idle_na = $&idle_na"
 .endc
 .end

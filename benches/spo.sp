@@ -21,7 +21,7 @@ xlbn refload refbuf 0 0 sg13_lv_nmos w=0.5u l=0.13u
 * vco clock through the divider, skewed by tck
 vck cksrc 0 pulse(0 {vdda} {tck} 60p 60p 3.94n 8n)
 rck cksrc ck 200
-xdiv ck div vddd 0 div2
+xdiv ck vddd div vddd 0 div2
 
 * enable high, open held until 5 ns so that both flip-flops start from reset
 ven ensrc 0 {vdd}

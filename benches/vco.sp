@@ -19,8 +19,8 @@ Ibias IBIAS 0 10u
 xcp IDLE IDLE EN IBIAS IBVCO PUMP VDDA 0 cp
 
 * oscillator with the divider and the output pad load
-xvco VCTL IBVCO CK CLKOUT VDDA 0 vco
-xdiv CK DIV VDDD 0 div2
+xvco VCTL IBVCO VDDA CK CLKOUT VDDA 0 vco
+xdiv CK VDDD DIV VDDD 0 div2
 Cdiv DIV 0 5f
 Cout CLKOUT 0 50f
 

@@ -1,5 +1,5 @@
 * div2: TSPC divide-by-2 on VDDD, QB fed back to D
-.subckt div2 CK DIV VDDD VSS
+.subckt div2 CK RUN DIV VDDD VSS
 
 * clock restored to the VDDD swing
 * CK swings to VDDA, which can sit 0.24 V under VDDD. Fed straight to the PMOS clock gates,
@@ -25,7 +25,13 @@ xp4 QB Y VDDD VDDD sg13_lv_pmos w=1u l=0.13u
 xn4 QB CKD B3 VSS sg13_lv_nmos w=1u l=0.13u
 xn5 B3 Y VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* QB starts low, so the first rising CK edge gives a defined DIV.
+* reset
+* With CK held low, X and Y are driven statically, and only QB floats. RUN low holds QB high, so DIV
+* stays low and the first CK rise after RUN rises takes DIV high. The device stays narrow because it
+* loads QB at the top toggle rate.
+xpr QB RUN VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
+
+* QB starts low, so the first rising CK edge gives a defined DIV where RUN is tied high.
 .ic v(QB)=0
 
 * output buffer

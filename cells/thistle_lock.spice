@@ -2,14 +2,16 @@
 .subckt thistle_lock REF EN OPEN TG_ON VCTL_PIN IBIAS REFBUF DIV CLKOUT PRE PRE_DONE VDDD VDDA VSS
 
 * digital rail
+* The ring's gated stage and the divider's reset are tied to run until the aligned start joins the
+* top level.
 xdoubler REF REF2X REFBUF VDDD VSS doubler
 xpfd REF2X DIV EN OPEN UP DN VDDD VSS pfd
-xdiv2 CK DIV VDDD VSS div2
+xdiv2 CK VDDD DIV VDDD VSS div2
 
 * analog rail
 xcp UP DN EN IBIAS IBVCO VCTL VDDA VSS cp
 xlpf VCTL VZ VSS lpf
-xvco VCTL IBVCO CK CLKOUT VDDA VSS vco
+xvco VCTL IBVCO VDDA CK CLKOUT VDDA VSS vco
 xtgate VCTL_PIN VCTL TG_ON VDDA VSS tgate
 xprecharge PRE EN IBVCO VZ PRE_DONE VDDD VDDA VSS precharge
 

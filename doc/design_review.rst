@@ -225,3 +225,115 @@ FL-3 by construction. R4 to R6 come from the review of the previous landing.
      - `make testmode VCTL=0.75 TM_HI=1` runs it, and the testmode post prints COUNT, DONE and PASS
        beside the count error.
      - make testmode VCTL=0.75 TM_HI=1 at typ: count 153 against 153.10, DONE 1, PASS 1.
+
+Third review: aligned start
+---------------------------
+
+The plan for version 3 (an aligned start: the ring held and the divider reset while the filter charges,
+released on a REF2X edge by a transistor retimer, with a trim and more damping as further means) was
+read by one reviewer with a behavioural doubled loop. Five faults were shown, and the pll bench rerun at
+other enable instants showed a sixth. The retimer, the ring's gated stage and the divider's reset are
+built and benched. The loop model's study and the pll bench with the aligned start in the top level
+(doc/fast_lock.md, "Aligned start") show that those alone leave tie_pp on the slow tail at 150 ps, so
+the aligned start has not joined the top level, and the trim is not built. R7 to R10 come from the
+review of the previous landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AS-1
+     - A start within 3% with DIV aligned still gives tie_pp of 124 to 152 ps, because only charge on C1
+       removes a frequency error, and its phase returns on the slow tail. A release within about 0.2%
+       and 50 ps stays inside the band from the first edge, where the measurement used to stop.
+     - blocks the 140 ps budget; risks tie_pp
+     - measure/pll.py takes a lock at the first edge when the phase is inside the band from there, and
+       prints v as unknown. The pll bench prints v, the residue, e0 and the frequency error at the
+       release. Still open: on transistors the aligned start leaves the VCO 7% slow, tie_pp reads 125.7
+       to 150.2 ps, and moves by 27 ps with a 3 ps change of the settled phase. The model's study needs
+       the trim and a first period within 100 ps of the steady one for 0 of 144 instants over 150 ps.
+     - tests/test_pll.py (synthetic edges inside the band from the first edge, and one edge out) and
+       tests/test_post.py (unknown v printed); pll bench at every corner and two instants; make aligned;
+       make aligned-study.
+   * - AS-2
+     - A release clocked by REFBUF comes after REF2X edge N, which the TSPC PFD then loses, and DIV's
+       first edge opens a 15 ns DN pulse. RTL and bridge delays would hide it.
+     - blocks the lock budget
+     - The controller only raises ARM. cells/retimer.spice releases the PFD (EN_PFD) on the fall of
+       REF2X_PFD after ARM, 13 to 14 ns before edge N, and the ring and the divider (RUN) on edge N
+       itself. REF2X_PFD is REF2X through a replica of the path from edge N to DIV, with a designed
+       offset, so e0 is 18.5, 40.2 and 9.2 ps at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after a
+       hold. Not in the top level yet (see AS-1).
+     - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps); the planted
+       fault retimer_run_clock_phase (RUN on REF2X's fall) must fail release_e0 (1533 ps at typ).
+   * - AS-3
+     - A one-shot trim sized f C1 / (Kvco 16 ns) leaves 0.7 to 3.4% and reads e0, the reset pulse and
+       the R1 kick as frequency.
+     - risks the trim's band
+     - Studied in the model (model/trim.sv): the difference of the second and third pulses after each
+       aligned start, bipolar, two to six passes, leaves at most 0.14%. The first pulse must be passed
+       over, because it holds the ring's short first period. Not built in transistors, so no trim bench.
+     - make aligned-study (doc/fast_lock.md, "The means compared"); tests/test_loop_model.py.
+   * - AS-4
+     - A TSPC divider keeps no state across EN's fall, so after EN falls in the middle of the aid DIV
+       rises on the first or the second CK edge after release, and e0 is off by 8 to 9 ns.
+     - blocks the lock budget
+     - div2 has a static reset (RUN low holds QB high), and the release bench starts twice, the second
+       time after EN fell in a hold and rose again. The controller samples FASTLOCK at EN's rise and
+       keeps ARM low while EN is low.
+     - release bench (e0_second_ps at every corner); logic bench (tb/fast_lock_tb.sv, the mode-change
+       task and the ARM monitors).
+   * - AS-5
+     - Clean-clone CI took 36.7 to 41.4 minutes, and version 3 adds benches, mismatch samples and a
+       wider model sweep.
+     - degrades the CI budget
+     - The release bench is 430 ns a corner; its 20 mismatch samples are `make release-mismatch`; the
+       wide study is `make aligned-study`; the aligned pll runs are `make aligned`. The pll bench now runs
+       at two instants, and the model bench sweeps 16 instants, so CI's work grows (README, "CI time").
+     - .ci/run timed in a clean clone (README).
+   * - EI-1
+     - Moved to other enable instants within one reference period, version 2 gave tie_pp of 108 to 242
+       ps at typ (two of six over 150 ps), 124 to 149.7 ps at fast, and 777 to 820 ns of lock at the
+       ff_wcs crossing: the pll bench's own instant hid it.
+     - blocks tie_pp at other instants
+     - Every pll row also runs with EN 16 ns later, half a reference period, at every corner, and the
+       model bench sweeps 16 instants (rows model_lock_worst, model_tie_worst). Still open: the
+       approach into the band depends on where DIV stands at the PFD's release, the second instant
+       shows 129.2 to 140.8 ps, and the model's sweep has instants over 150 ps.
+     - pll bench at 50 and 66 ns at every corner (rows *_second_instant); model bench at every corner.
+   * - R7
+     - The precharge's turn-off kicked IBVCO in the lock's tail (VREF -1.8 mV on the pll bench, the VCO
+       0.5 MHz fast for 100 ns).
+     - risks tie_pp
+     - The block's IBVCO copies take their gate from a node of their own, joined to IBVCO through a pass
+       pair driven by PRE, and grounded after the turn-off (doc/failures/precharge-turn_off_kick.md). The
+       precharge bench gives 0.21, 0.40 and 0.11 mV. The pll bench's VREF still moves by 0.5 to 1.2 mV in
+       the 300 ns after PRE falls, with the pump's pulses in that window, and the two were not separated.
+     - precharge bench (kick_mv) and pll bench (kick_mv) at every corner.
+   * - R8
+     - The charge transistor's comment said 200 to 250 uA while the block gave 117 to 158 uA.
+     - degrades the record
+     - The charge bias's diode sits behind a replica of the source switch, so the switch's drop enters
+       both, and the comment gives 290 uA at typ and 215 to 320 uA, which the bench shows (287, 220 and
+       317 uA at typ, slow and fast, 215 to 320 uA over the crossings). Slow is short of 300 uA because
+       the copy's switch leaves it 0.1 V of headroom.
+     - precharge bench (i_charge_ua) at every corner and crossing.
+   * - R9
+     - FASTLOCK reached the controller through gates only, so a change while EN was high started or ended
+       a precharge in the middle of a lock.
+     - risks lock
+     - FASTLOCK is taken at every REFBUF edge while EN is low and held from EN's rise on.
+     - logic bench (tb/fast_lock_tb.sv, mode_change task: FASTLOCK changed while EN is high, with no
+       change of pre, hold or ARM); flow rows (the new flop timed).
+   * - R10
+     - The landing's CI ran 38.6 minutes against the specification's 30.
+     - degrades the CI budget
+     - The new bench is short and the wide runs are make targets (AS-5). The pll run keeps its 1.8 us:
+       ending it at 1.4 to 1.6 us moved tie_pp by 20 ps at one corner through the settled phase. Still
+       open: the time and its causes are in the README.
+     - .ci/run timed in a clean clone (README, "CI time").

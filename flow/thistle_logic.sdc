@@ -21,7 +21,8 @@ set_output_delay -clock clk_ref -max 8.0 [all_outputs]
 set_output_delay -clock clk_ref -min 0.0 [all_outputs]
 
 # Asynchronous inputs
-# rst_n, tm_en, tm_hi and pre_done land on two-flop synchronisers, and fastlock is a static pin.
+# rst_n, tm_en, tm_hi and pre_done land on two-flop synchronisers, and fastlock on a flop that holds
+# it while EN is high.
 # OpenSTA times no path from an input without a delay, so they get one on clk_ref, and the exceptions
 # then replace that timing: a bound of one clk_div period to the first stage, and no hold or removal
 # check.
@@ -30,11 +31,11 @@ set_input_delay -clock clk_ref 0.0 $asynchronous
 set_max_delay 3.0 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
-# Gate paths to pre and open
-# rst_n, tm_en and fastlock reach pre, and pre_done and fastlock reach open, through gates alone. OpenSTA
-# takes the output delay off a max_delay too, so these paths get 8.0 ns more, which leaves the gates
-# the same 3.0 ns.
-set_max_delay 11.0 -ignore_clock_latency -from $asynchronous -to [get_ports {pre open}]
+# Gate paths to pre, open and arm
+# rst_n, tm_en and fastlock reach pre, pre_done and fastlock reach open, and rst_n and pre_done reach
+# arm, through gates alone. OpenSTA takes the output delay off a max_delay too, so these paths get
+# 8.0 ns more, which leaves the gates the same 3.0 ns.
+set_max_delay 11.0 -ignore_clock_latency -from $asynchronous -to [get_ports {pre open arm}]
 
 # Clock domain crossings
 # The clocks are asynchronous and meet only in two-flop synchronisers and in the count, which is read

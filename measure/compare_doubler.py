@@ -23,10 +23,12 @@ def table(folder):
         run, _ = show.run_of(folder / name, bench)
         values = show.values_of(run)
         try:
-            cells = [values["lock_ns"], values["tie_pp_ps"], values["lock_step_ps"], model[MODEL[label]]]
+            cells = [values["lock_ns"], values["tie_pp_ps"], model[MODEL[label]]]
         except KeyError as missing:
             raise MeasureError(f"{run}: no figure {missing.args[0]}") from None
-        lines.append(f"| {label} | {cells[0]:.0f} ns | {cells[1]:.1f} ps | {cells[2]:.1f} ps | {cells[3]:.0f} ns "
+        # A run inside the band from its first edge prints no v.
+        step = f"{values['lock_step_ps']:.1f} ps" if "lock_step_ps" in values else "unknown"
+        lines.append(f"| {label} | {cells[0]:.0f} ns | {cells[1]:.1f} ps | {step} | {cells[2]:.0f} ns "
                      f"| {show.post.source(run)} |")
     return lines
 

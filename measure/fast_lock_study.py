@@ -1,8 +1,11 @@
 """Fast-lock aids on the loop model at each corner, as the tables of the fast-lock document."""
 
 import argparse
+import math
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import MeasureError, model_bench
@@ -12,6 +15,21 @@ GEARS = [1.5, 2.0]
 HIGHEST_KVCO = 839e6
 END_NS = {1: 2500.0, 0: 4000.0}
 V1_END_NS = {1: 4000.0, 0: 8000.0}
+
+# Aligned start
+# Sixteen EN instants 2 ns apart cover one reference period. The fractions are the block's own
+# V_PRE (None) and the ends that the crossings reach.
+ALIGNED_EN_OFFSETS_NS = list(range(0, 32, 2))
+ALIGNED_FRACTIONS = [None, 0.70, 0.93]
+ALIGNED_END_NS = 1800.0
+ALIGNED_JOBS = 4
+LARGE_CURRENT = 300e-6
+TRIM_BAND_PCT = 0.2
+TRIM_PASSES = 6
+TIE_LIMIT_PS = model_bench.TIE_LIMIT_PS
+TIE_BUDGET_PS = 140.0
+LOCK_ROW_NS = 600.0
+LOCK_AIM_TYP_NS = 300.0
 
 
 def corner_folder(run):
@@ -23,7 +41,7 @@ def corner_folder(run):
 
 
 class Corner:
-    def __init__(self, run, work, current=None):
+    def __init__(self, run, work, current=None, kick=True):
         source = corner_folder(run)
         self.name = source.name
         self.source = source
@@ -33,18 +51,38 @@ class Corner:
             if not (source / name).is_file():
                 raise MeasureError(f"{source}: no {name}")
             shutil.copy(source / name, self.folder / name)
+        # An empty table leaves the VCO's bias without the precharge's turn-off kick.
+        if not kick:
+            (self.folder / "kick.table").write_text("")
+        self.kick = kick
         self.model = model_bench.Model(self.folder)
         self.pump = model_bench.read_table(self.folder / "pump.table", 4)
         self.vco = model_bench.read_table(self.folder / "vco.table", 2)
         block = source / "precharge.txt"
         self.block = model_bench.read_precharge(block) if block.exists() else None
         self.current = current
+        self.release = None
 
     def precharge(self, fraction):
         values = model_bench.table_precharge(self.vco, fraction, self.block)
         if self.current is not None:
             values["i_pre"] = self.current
         return values
+
+    def precharge_at(self, fraction=None):
+        """The precharge at a fraction of 125 MHz, or as the block gives it where fraction is None."""
+        if fraction is None:
+            if self.block is None:
+                raise MeasureError(f"{self.name}: no precharge block in the run, so no V_PRE of its own")
+            values = dict(self.block)
+        else:
+            values = self.precharge(fraction)
+        if self.current is not None:
+            values["i_pre"] = self.current
+        return values
+
+    def fraction_of(self, v_pre):
+        return model_bench.frequency_at(self.vco, v_pre) / 125e6
 
     def describe(self):
         if self.block is None:
@@ -53,6 +91,8 @@ class Corner:
             charge = "the precharge block's simulation"
         if self.current is not None:
             charge += ", with the current set by hand"
+        if not self.kick:
+            charge += ", without the bias kick"
         values = self.precharge(model_bench.PRECHARGE_FRACTION)
         return (f"{self.name}: {self.source}, charge {values['i_pre'] * 1e6:.0f} uA from "
                 f"{values['t_start_ns']:.1f} ns after EN, PFD released {values['t_release_ns']:.2f} ns after "
@@ -172,6 +212,283 @@ def margins(corners):
         yield f"| {corner.name} | " + " | ".join(cells) + " |"
 
 
+@dataclass
+class Mean:
+    """One combination of the aligned start's means: charge current, aligned release with its e0
+    and the ring's first-period shortfall, trim form (1 the difference of two pulses, 2 the pulse
+    after k comparisons) and approach values (pump current and R1 scales, held for the run or
+    ended by the gear's detector)."""
+    label: str
+    current: float = None
+    own_release: bool = False
+    e0_ns: float = None
+    short_ns: float = 0.0
+    trim: int = 0
+    trim_k: int = 1
+    trim_skip: int = 0
+    trim_kvco: float = None
+    damping: tuple = None
+    damping_held: bool = True
+
+    @property
+    def tag(self):
+        parts = ["i300" if self.current else "iblk"]
+        if self.own_release:
+            parts.append("own")
+        elif self.e0_ns is not None:
+            parts.append(f"e{self.e0_ns * 1e3:.1f}s{self.short_ns * 1e3:.0f}")
+        if self.trim:
+            parts.append(f"t{self.trim}k{self.trim_k}" + (f"s{self.trim_skip}" if self.trim_skip else "")
+                         + (f"v{self.trim_kvco / 1e6:.0f}" if self.trim_kvco else ""))
+        if self.damping:
+            parts.append(f"d{self.damping[0]:g}r{self.damping[1]:g}" + ("h" if self.damping_held else "e"))
+        return "_".join(parts)
+
+
+def trim_current(reference, k, kvco=None):
+    """Trim current f C1 / (Kvco 16 ns k), sized once on the reference corner's C1 and Kvco, or on
+    the Kvco given."""
+    slope = kvco or model_bench.kvco_at(reference.vco)[0]
+    return 125e6 * reference.model.params["C1"] / (slope * model_bench.COMPARISON * k)
+
+
+def mean_plusargs(mean, corner, fraction, reference):
+    precharge = corner.precharge_at(fraction)
+    if mean.current is not None:
+        precharge["i_pre"] = mean.current
+    options = dict(model_bench.aid_plusargs(precharge), end_ns=ALIGNED_END_NS)
+    if mean.own_release:
+        if corner.release is None:
+            raise MeasureError(f"{corner.name}: no release values of its own (--release)")
+        options.update(model_bench.release_plusargs(corner.release))
+    elif mean.e0_ns is not None:
+        options.update(model_bench.release_plusargs({"e0_ns": mean.e0_ns, "ring_short_ns": mean.short_ns}))
+    if mean.trim:
+        if mean.e0_ns is None and not mean.own_release:
+            raise MeasureError(f"{mean.label}: the trim needs the aligned start")
+        current = trim_current(reference, mean.trim_k, mean.trim_kvco)
+        options.update(model_bench.trim_plusargs(mean.trim, current, mean.trim_k, TRIM_BAND_PCT, TRIM_PASSES,
+                                                 mean.trim_skip))
+    if mean.damping:
+        options.update(gear_k=mean.damping[0], gear_r1=mean.damping[1], gear_end=0 if mean.damping_held else 1)
+    return options
+
+
+def run_all(jobs, reuse=False):
+    """Each (corner, name, options) run, at most ALIGNED_JOBS at a time; figures, or the error's
+    text where a run gives none."""
+    for corner, _, _ in jobs:
+        corner.model.build()
+
+    def one(job):
+        corner, name, options = job
+        edges = corner.folder / f"{name}.edges"
+        try:
+            if reuse and edges.exists():
+                found = model_bench.read_edges(edges)
+            else:
+                found = corner.model.run(name, **options)
+            return model_bench.aligned_lock_figures(*found)
+        except MeasureError as error:
+            return str(error)
+
+    with ThreadPoolExecutor(max_workers=ALIGNED_JOBS) as pool:
+        return list(pool.map(one, jobs))
+
+
+def span(values, form="{:.0f}"):
+    known = [value for value in values if not math.isnan(value)]
+    if not known:
+        return "unknown"
+    low, high = min(known), max(known)
+    text = form.format(low) if form.format(low) == form.format(high) else f"{form.format(low)} to {form.format(high)}"
+    unknown = len(values) - len(known)
+    return text + (f" ({unknown} unknown)" if unknown else "")
+
+
+def case_summary(results):
+    """Figures of one corner and fraction over the EN instants."""
+    good = [result for result in results if isinstance(result, dict)]
+    failed = len(results) - len(good)
+    if not good:
+        return {"failed": failed, "instants": len(results)}
+    locks = [result["lock_ns"] for result in good]
+    ties = [result["tie_pp_ps"] for result in good]
+    return {"failed": failed, "instants": len(results), "lock_worst": max(locks), "lock_spread": max(locks) - min(locks),
+            "tie_worst": max(ties), "over": sum(tie > TIE_LIMIT_PS for tie in ties) + failed,
+            "v": [result["lock_step_ps"] for result in good],
+            "error": [result["release_error_pct"] for result in good], "e0": [result["e0_ps"] for result in good],
+            "passes": [float(result["passes"]) for result in good], "locks": locks}
+
+
+def aligned_cases(corners, means, reuse=False):
+    """Every mean at every corner and fraction over the EN instants, as case summaries keyed by
+    (mean label, corner name, fraction)."""
+    reference = next((corner for corner in corners if corner.name == "typ"), corners[0])
+    jobs, keys = [], []
+    for mean in means:
+        for corner in corners:
+            for fraction in ALIGNED_FRACTIONS:
+                options = mean_plusargs(mean, corner, fraction, reference)
+                where = "blk" if fraction is None else f"{fraction:.2f}"
+                for offset in ALIGNED_EN_OFFSETS_NS:
+                    jobs.append((corner, f"as_{mean.tag}_{where}_{offset}ns",
+                                 dict(options, en_ns=f"{model_bench.EN_NS + offset:.2f}")))
+                    keys.append((mean.label, corner.name, fraction))
+    results = run_all(jobs, reuse)
+    cases = {}
+    for key, result in zip(keys, results):
+        cases.setdefault(key, []).append(result)
+    return {key: case_summary(value) for key, value in cases.items()}
+
+
+def fraction_name(corner, fraction):
+    if fraction is None:
+        return f"own {corner.fraction_of(corner.block['v_pre']):.2f}"
+    return f"{fraction:.2f}"
+
+
+def aligned_detail(corners, means, cases):
+    yield from ["| Means | Corner | Fraction | Error at release | e0 | Passes | Lock, worst | Lock spread | tie_pp, worst "
+                "| Margin to 150 ps | v | Instants over 150 ps |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for mean in means:
+        for corner in corners:
+            for fraction in ALIGNED_FRACTIONS:
+                case = cases[(mean.label, corner.name, fraction)]
+                where = fraction_name(corner, fraction)
+                if "lock_worst" not in case:
+                    yield (f"| {mean.label} | {corner.name} | {where} | | | | no lock | | | | | "
+                           f"{case['over']} of {case['instants']} |")
+                    continue
+                yield (f"| {mean.label} | {corner.name} | {where} | {span(case['error'], '{:+.2f}')}% "
+                       f"| {span(case['e0'])} ps | {span(case['passes'])} | {case['lock_worst']:.0f} ns "
+                       f"| {case['lock_spread']:.0f} ns | {case['tie_worst']:.1f} ps "
+                       f"| {TIE_LIMIT_PS - case['tie_worst']:.1f} ps | {span(case['v'])} ps "
+                       f"| {case['over']} of {case['instants']} |")
+
+
+def aligned_summary(corners, means, cases):
+    names = [corner.name for corner in corners]
+    yield from ["| Means | Error at release | e0 | Passes | tie_pp, worst | Margin to 150 ps | Instants over 150 ps | "
+                + " | ".join(f"Lock, worst at {name}" for name in names) + " |",
+                "|---|---|---|---|---|---|---|" + "---|" * len(names)]
+    for mean in means:
+        every = [cases[(mean.label, name, fraction)] for name in names for fraction in ALIGNED_FRACTIONS]
+        known = [case for case in every if "lock_worst" in case]
+        over = sum(case["over"] for case in every)
+        instants = sum(case["instants"] for case in every)
+        cells = [span([x for case in known for x in case["error"]], "{:+.2f}") + "%",
+                 span([x for case in known for x in case["e0"]]) + " ps",
+                 span([x for case in known for x in case["passes"]])]
+        if len(known) < len(every):
+            cells += ["no lock in some runs", "", f"{over} of {instants}"]
+        else:
+            tie = max(case["tie_worst"] for case in known)
+            cells += [f"{tie:.1f} ps", f"{TIE_LIMIT_PS - tie:.1f} ps", f"{over} of {instants}"]
+        for name in names:
+            locks = [cases[(mean.label, name, fraction)].get("lock_worst", math.inf) for fraction in ALIGNED_FRACTIONS]
+            cells.append(f"{max(locks):.0f} ns")
+        yield f"| {mean.label} | " + " | ".join(cells) + " |"
+
+
+def damping_margins(corners, settings):
+    """Crossover and phase margin (sampling delay and the VCO's lag counted) of each approach
+    setting, at the corner's Kvco and at the highest."""
+    yield from ["| Pump current, R1 | " + " | ".join(f"{c.name}" for c in corners) + " | "
+                + " | ".join(f"{c.name} at 839 MHz/V" for c in corners) + " |",
+                "|---|" + "---|" * (2 * len(corners))]
+    for icp, r1 in settings:
+        cells = []
+        for kvco in (None, HIGHEST_KVCO):
+            for corner in corners:
+                slope, v_lock = model_bench.kvco_at(corner.vco)
+                params = corner.model.params
+                crossover, degrees = model_bench.model_params.phase_margin(
+                    icp * model_bench.pump_current(corner.pump, v_lock), kvco or slope, params["R1"] * r1,
+                    params["C1"], params["C2"], model_bench.DIVIDE, model_bench.COMPARISON_DELAY,
+                    params["TAU_VCO_NS"] * 1e-9)
+                cells.append(f"{degrees:.1f} deg at {crossover / 1e6:.1f} MHz")
+        yield f"| {icp:g} x, {r1:g} x | " + " | ".join(cells) + " |"
+
+
+def lock_rows(corners, means, cases):
+    """Worst lock over the EN instants at each corner's own fraction against the 600 ns row, and at
+    typ against the 300 ns aim."""
+    yield from ["| Means | " + " | ".join(f"{c.name}" for c in corners) + " | Margin to 600 ns, worst corner | "
+                "typ against 300 ns |", "|---|" + "---|" * (len(corners) + 2)]
+    for mean in means:
+        worst = {c.name: max(cases[(mean.label, c.name, f)].get("lock_worst", math.inf) for f in ALIGNED_FRACTIONS)
+                 for c in corners}
+        own = {c.name: cases[(mean.label, c.name, None)].get("lock_worst", math.inf) for c in corners}
+        cells = [f"{own[c.name]:.0f} ns ({worst[c.name]:.0f} ns over the fractions)" for c in corners]
+        cells.append(f"{LOCK_ROW_NS - max(worst.values()):.0f} ns")
+        if "typ" in worst:
+            cells.append(f"{own['typ'] - LOCK_AIM_TYP_NS:+.0f} ns")
+        else:
+            cells.append("")
+        yield f"| {mean.label} | " + " | ".join(cells) + " |"
+
+
+# The release bench at typ (transistors): e0 at a first start and at a start after EN fell during
+# a hold, and the ring's first DIV period 388 ps short of its steady 15988 ps.
+E0_FIRST_NS = 0.021
+E0_HOLD_NS = -0.0057
+RING_SHORT_NS = 0.388
+DAMPING = [(0.5, 1.0), (0.35, 1.41)]
+SHORTS_NS = [0.0, 0.05, 0.1]
+
+
+def aligned_means(groups):
+    """The means compared, alone and combined, by group."""
+    means = []
+    first = {"e0_ns": E0_FIRST_NS, "short_ns": RING_SHORT_NS}
+    if "start" in groups:
+        means += [Mean("version 2 start"), Mean("(a) 300 uA", current=LARGE_CURRENT)]
+    if "aligned" in groups:
+        means += [Mean("(b) aligned start", **first),
+                  Mean("(a)+(b)", current=LARGE_CURRENT, **first),
+                  Mean("(a)+(b), start after a hold", current=LARGE_CURRENT, e0_ns=E0_HOLD_NS, short_ns=RING_SHORT_NS)]
+    if "trim" in groups:
+        means += [Mean("(a)+(b)+(c) difference", current=LARGE_CURRENT, trim=1, **first),
+                  Mean("(a)+(b)+(c) k = 4", current=LARGE_CURRENT, trim=2, trim_k=4, **first),
+                  Mean("(a)+(b)+(c) difference, first skipped", current=LARGE_CURRENT, trim=1, trim_skip=1, **first),
+                  Mean("(a)+(b)+(c) k = 4, from the first", current=LARGE_CURRENT, trim=2, trim_k=4, trim_skip=1,
+                       **first)]
+    if "period" in groups:
+        means += [Mean("(a)+(b), first period as the steady one", current=LARGE_CURRENT, e0_ns=E0_FIRST_NS)]
+        means += [Mean("(b)+(c) difference, first skipped, first period 0 ps short", e0_ns=E0_FIRST_NS, trim=1,
+                       trim_skip=1)]
+        means += [Mean(f"(a)+(b)+(c) difference, first skipped, first period {short * 1e3:.0f} ps short",
+                       current=LARGE_CURRENT, e0_ns=E0_FIRST_NS, short_ns=short, trim=1, trim_skip=1)
+                  for short in SHORTS_NS]
+        means += [Mean("(a)+(b)+(c) difference, first skipped, first period 0 ps short, sized for 839 MHz/V",
+                       current=LARGE_CURRENT, e0_ns=E0_FIRST_NS, trim=1, trim_skip=1, trim_kvco=HIGHEST_KVCO)]
+    if "own" in groups:
+        means += [Mean("(a)+(b), the corner's own release", current=LARGE_CURRENT, own_release=True),
+                  Mean("(a)+(b)+(c) difference, first skipped, the corner's own release", current=LARGE_CURRENT,
+                       own_release=True, trim=1, trim_skip=1)]
+    if "damping" in groups:
+        for icp, r1 in DAMPING:
+            means.append(Mean(f"(d) Icp {icp:g} x, R1 {r1:g} x", damping=(icp, r1)))
+        for icp, r1 in DAMPING:
+            means.append(Mean(f"(a)+(b)+(d) Icp {icp:g} x, R1 {r1:g} x", current=LARGE_CURRENT, damping=(icp, r1),
+                              **first))
+    return means
+
+
+def aligned(corners, groups, reuse=False):
+    means = aligned_means(groups)
+    cases = aligned_cases(corners, means, reuse)
+    yield from aligned_summary(corners, means, cases)
+    yield ""
+    yield from lock_rows(corners, means, cases)
+    yield ""
+    yield from aligned_detail(corners, means, cases)
+    if "damping" in groups:
+        yield ""
+        yield from damping_margins(corners, [(1.0, 1.0)] + DAMPING)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="signoff run folders of the model bench, one a corner")
@@ -180,15 +497,28 @@ def main():
     parser.add_argument("--gear", type=float, default=model_bench.GEAR_K)
     parser.add_argument("--current", type=float, help="charge current (uA) in place of the block's")
     parser.add_argument("--tables", default="margins,plateau,offsets,aids")
+    parser.add_argument("--means", default="start,aligned,trim,damping,period",
+                        help="groups of the aligned start's means: start, aligned, trim, damping, period, own")
+    parser.add_argument("--reuse", action="store_true", help="read the edges of runs already in --work")
+    parser.add_argument("--no-kick", action="store_true", help="run without the precharge's bias kick")
+    parser.add_argument("--release", nargs="+", default=[],
+                        help="model bench run folders whose release.txt gives each corner's own release values")
     args = parser.parse_args()
     current = None if args.current is None else args.current * 1e-6
-    corners = [Corner(run, args.work, current) for run in args.runs]
+    corners = [Corner(run, args.work, current, kick=not args.no_kick) for run in args.runs]
+    releases = {}
+    for run in args.release:
+        folder = corner_folder(run)
+        releases[folder.name] = model_bench.read_release(folder / "release.txt")
+    for corner in corners:
+        corner.release = releases.get(corner.name)
     tables = {"margins": lambda: margins(corners), "plateau": lambda: plateau(corners),
               "plateau_gear": lambda: plateau(corners, args.gear),
               "offsets": lambda: precharge_offsets(corners, args.fraction),
               "offsets_gear": lambda: precharge_offsets(corners, args.fraction, args.gear),
               "aids": lambda: aids(corners, args.fraction, args.gear),
-              "gear_end": lambda: gear_end(corners, args.fraction, args.gear)}
+              "gear_end": lambda: gear_end(corners, args.fraction, args.gear),
+              "aligned": lambda: aligned(corners, args.means.split(","), args.reuse)}
     chosen = args.tables.split(",")
     unknown = [name for name in chosen if name not in tables]
     if unknown:

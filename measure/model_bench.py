@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, edges, model_params, pll, raw
+from . import MeasureError, edges, model_params, pll, post, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["doubler.sv", "pfd.sv", "cp.sv", "lpf.sv", "vco.sv", "div2.sv", "precharge.sv", "gear.sv", "bias_kick.sv",
-                 "thistle_loop.sv", "lock_tb.sv"]
+                 "aligned_start.sv", "trim.sv", "thistle_loop.sv", "lock_tb.sv"]
 
 COMPARISON = 16e-9
 PUMP_LEVELS = [0.05, 0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.9]
@@ -40,13 +40,15 @@ AIDED_END_NS = 2500.0
 STEP_AT_NS = 3000.0
 STEP_END_NS = 6000.0
 NO_DOUBLER_END_NS = 8000.0
-MODEL_JOBS = 2
+MODEL_JOBS = 3
 
 # Fast lock
-# EN instants over one reference period. The doubled loop repeats every 16 ns, so the second half
-# is offset by 2 ns to give eight distinct phases of the comparison.
+# EN instants over one reference period: sixteen 2 ns apart, and eight for the V_PRE offsets. The
+# doubled loop repeats every 16 ns, so the eight are offset by 2 ns in the second half to give
+# eight distinct phases of the comparison.
 EN_NS = 50.05
 EN_OFFSETS_NS = [0, 4, 8, 12, 18, 22, 26, 30]
+ENABLE_OFFSETS_NS = list(range(0, 32, 2))
 PRECHARGE_OFFSETS = [-0.02, 0.0, 0.02]
 TIE_LIMIT_PS = 150.0
 
@@ -84,7 +86,7 @@ xlbn refload refbuf 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 vck cksrc 0 {clock}
 rck cksrc ck 200
-xdiv ck div vddd 0 div2
+xdiv ck vddd div vddd 0 div2
 
 ven ensrc 0 {{vdd}}
 ren ensrc en 1k
@@ -126,8 +128,8 @@ ib ibias 0 10u
 xcp idle idle en ibias ibvco pump vdda 0 cp
 xcw6 ibvco 0 cparasitic c=5f
 
-xvco vctl ibvco ck clkout vdda 0 vco
-xdiv ck div vddd 0 div2
+xvco vctl ibvco vdda ck clkout vdda 0 vco
+xdiv ck vddd div vddd 0 div2
 xpfdp vddd div vddd vddd sg13_lv_pmos w=1u l=0.13u
 xpfdn 0 div 0 0 sg13_lv_nmos w=1u l=0.13u
 cout clkout 0 50f
@@ -153,7 +155,7 @@ ven en 0 {{vdd}}
 ib ibias 0 10u
 xcp idle idle en ibias ibvco vctl vdda 0 cp
 xlpf vctl vz 0 lpf
-xvco vctl ibvco ck clkout vdda 0 vco
+xvco vctl ibvco vdda ck clkout vdda 0 vco
 xtg pin vctl tgoff vdda 0 tgate
 vtg tgoff 0 0
 vpin pin 0 0.5
@@ -203,9 +205,9 @@ rpre presrc pre 1k
 ib ibias 0 10u
 xcp idle idle en ibias ibvco vctl vdda 0 cp
 xlpf vctl vz 0 lpf
-xvco vctl ibvco ck clkout vdda 0 vco
+xvco vctl ibvco vdda ck clkout vdda 0 vco
 xpre pre en ibvco vz done vddd vdda 0 precharge
-xdiv2 ck div vddd 0 div2
+xdiv2 ck vddd div vddd 0 div2
 xcw5 vctl 0 cparasitic c=10f
 xcw6 ibvco 0 cparasitic c=5f
 xcw7 vz 0 cparasitic c=10f
@@ -218,6 +220,80 @@ cout clkout 0 50f
 set filetype=binary
 tran 20p {stop:.4e}
 write precharge.raw time v(en) v(done) v(vz) v(vctl) v(ck) v(div)
+.endc
+.end
+"""
+
+
+# The aligned start's block deck. EN rises first and ARM a little later, as the controller arms
+# the release once the precharge is done. The PFD is released on the next REF2X fall and the ring on
+# the REF2X rise after it, and DIV's seventh rise ends the run. ARM comes mid-way between REF2X
+# edges, because at 20 ns it raced the REF2X fall at fast and lost a comparison. The deck steps at
+# 10 ps, because e0 is a few tens of ps and a 20 ps step moved it by 3 ps at typ.
+RELEASE_EN = 10e-9
+RELEASE_ARM = 12e-9
+RELEASE_DIV_RISES = 7
+RELEASE_STOP = 140e-9
+
+RELEASE_DECK = """\
+* model bench: aligned start, with the doubler, retimer, PFD, pump, vco and divider and VCTL held at
+* the lock voltage; DIV's first rise against REF2X edge N at the PFD, and the ring's first period
+.include {header}
+.include {netlist}
+
+vddd vddd 0 {{vdd}}
+vdda vdda 0 {{vdda}}
+
+vref refsrc 0 pulse(0 {{vdd}} 2n 100p 100p 15.9n 32n)
+rref refsrc ref 50
+
+* EN and ARM through inverters, as the logic drives them
+ven ensrc 0 pwl(0 0 {en:.4e} 0 {en_top:.4e} {{vdd}})
+varm armsrc 0 pwl(0 0 {arm:.4e} 0 {arm_top:.4e} {{vdd}})
+xbe1 ensrc enn vddd 0 bench_inv
+xbe2 enn en vddd 0 bench_inv
+xba1 armsrc armn vddd 0 bench_inv
+xba2 armn arm vddd 0 bench_inv
+
+xdbl ref ref2x refbuf vddd 0 doubler
+xret ref2x arm en ref2x_pfd en_pfd run run_a vddd vdda 0 retimer
+xpfd ref2x_pfd div en_pfd 0 up dn vddd 0 pfd
+xcp up dn en ibias ibvco vctl vdda 0 cp
+xvco vctl ibvco run_a ck clkout vdda 0 vco
+xdiv ck run div vddd 0 div2
+ib ibias 0 10u
+
+* loads: the sequencer's clock inputs and the output pad
+xlr refbuf refbufn vddd 0 bench_inv
+xld div divn vddd 0 bench_inv
+cout clkout 0 50f
+
+xcw1 ref2x 0 cparasitic c=4f
+xcw2 refbuf 0 cparasitic c=8f
+xcw3 up 0 cparasitic c=5f
+xcw4 dn 0 cparasitic c=5f
+xcw5 vctl 0 cparasitic c=10f
+xcw6 ibvco 0 cparasitic c=5f
+xcw7 ref2x_pfd 0 cparasitic c=4f
+xcw8 en_pfd 0 cparasitic c=3f
+xcw9 run 0 cparasitic c=6f
+xcw10 run_a 0 cparasitic c=6f
+xcw11 arm 0 cparasitic c=5f
+
+* VCTL held at the lock voltage, the pump's pulses flow into the source
+vhold hold 0 {vlock:.5f}
+rhold hold vctl 100
+
+.subckt bench_inv A Y VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends bench_inv
+
+.save v(ref2x_pfd) v(div) v(en_pfd)
+.control
+set filetype=binary
+tran 10p {stop:.4e}
+write release.raw time v(ref2x_pfd) v(div) v(en_pfd)
 .endc
 .end
 """
@@ -435,8 +511,8 @@ class Bench:
 
     # precharge
 
-    def has_precharge(self):
-        return re.search(r"(?im)^\s*\.subckt\s+precharge\s", Path(self.netlist).read_text()) is not None
+    def has_cell(self, name):
+        return re.search(rf"(?im)^\s*\.subckt\s+{name}\s", Path(self.netlist).read_text()) is not None
 
     def precharge(self, c1, c2):
         """V_PRE, the charge current, and the delays from EN to the charge and from its end to DONE;
@@ -463,6 +539,19 @@ class Bench:
         vctl = data.vector("vctl")
         return model_params.bias_kick(data.time, data.vector("ck"), vctl, PRECHARGE_FALL,
                                       slope_at(vco_table, float(vctl[-1])), self.vdda / 2)
+
+    # aligned start
+
+    def release(self, v_lock):
+        """e0 (DIV's first rise less REF2X edge N at the PFD's inputs), the ring's first period's
+        shortfall against its steady period, and the PFD's release ahead of edge N, all in ns."""
+        text = RELEASE_DECK.format(header=self.header, netlist=self.netlist, vlock=v_lock, en=RELEASE_EN,
+                                   en_top=RELEASE_EN + 100e-12, arm=RELEASE_ARM, arm_top=RELEASE_ARM + 100e-12,
+                                   stop=RELEASE_STOP)
+        self.spice("release", text)
+        data = raw.read(self.folder / "release.raw")
+        return release_values(data.time, data.vector("en_pfd"), data.vector("ref2x_pfd"), data.vector("div"),
+                              RELEASE_ARM, self.vdd / 2)
 
     # filter
 
@@ -552,12 +641,15 @@ def read_table(path, columns):
 
 
 def read_edges(path):
-    """ref, out, en, end and step times, and the ends of the aids (seconds), from a model run's edges file."""
-    found = {"ref": [], "out": []}
+    """ref, out, en, end and step times, and the ends of the aids (seconds), from a model run's edges file.
+    The release into the closed loop adds the VCO's period there, the first UP and DN rises, the
+    aligned start's final release (start), and the number of trim passes where there were any."""
+    found = {"ref": [], "out": [], "pass": []}
     singles = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         fields = line.split()
-        if len(fields) != 2 or fields[0] not in ("ref", "out", "en", "end", "step", "release", "gear_off"):
+        if len(fields) != 2 or fields[0] not in ("ref", "out", "en", "end", "step", "release", "gear_off", "period",
+                                                 "first_up", "first_dn", "start", "pass"):
             raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
         try:
             value = float(fields[1]) * 1e-9
@@ -572,11 +664,30 @@ def read_edges(path):
     for key in ("en", "end"):
         if key not in singles:
             raise MeasureError(f"{path}: no {key} line")
+    if found["pass"]:
+        singles["passes"] = len(found["pass"])
     return np.asarray(found["ref"]), np.asarray(found["out"]), singles
 
 
 def lock_figures(ref, out, singles):
     return pll.figures(ref, out, singles["en"], singles["end"])
+
+
+def aligned_lock_figures(ref, out, singles):
+    """Lock figures of a run with the aligned start, taken on the CLKOUT edges from the ring's final
+    release (the trim's passes run the ring before it), with the VCO's frequency error (%) and e0
+    (ps) at the release into the closed loop and the number of trim passes. A run without the
+    aligned start is measured on all its edges."""
+    if "start" in singles:
+        out = out[out >= singles["start"] - 1e-12]
+    values = lock_figures(ref, out, singles)
+    values["release_error_pct"] = (8e-9 / singles["period"] - 1) * 100 if "period" in singles else float("nan")
+    if "first_up" in singles and "first_dn" in singles:
+        values["e0_ps"] = (singles["first_dn"] - singles["first_up"]) * 1e12
+    else:
+        values["e0_ps"] = float("nan")
+    values["passes"] = singles.get("passes", 0)
+    return values
 
 
 def step_response(ref, out, singles):
@@ -681,6 +792,70 @@ def aid_plusargs(precharge, offset=0.0):
             "t_start_ns": f"{precharge['t_start_ns']:.4f}", "t_release_ns": f"{precharge['t_release_ns']:.4f}"}
 
 
+# Aligned start
+# The release comes from a block simulation of the retimer, the gated ring and the divider: e0
+# (DIV's first rise less REF2X edge N at the PFD's inputs) directly, or as the retimer's delay from
+# edge N to RUN and the held ring's delay from RUN to its first CK rise, and optionally how much
+# shorter the ring's first period after RUN is than its steady one. Unset, the loop is version 2's.
+RELEASE_KEYS = ["e0_ns", "run_delay_ns", "ring_first_ns", "ring_short_ns"]
+
+
+def read_release(path):
+    """A release.txt of "name value" lines, each name one of RELEASE_KEYS, as a dict."""
+    try:
+        pairs = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        values = {name: float(value) for name, value in pairs}
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    unknown = set(values) - set(RELEASE_KEYS)
+    if unknown:
+        raise MeasureError(f"{path}: no release value {', '.join(sorted(unknown))}")
+    if "e0_ns" not in values and "ring_first_ns" not in values:
+        raise MeasureError(f"{path}: neither e0_ns nor ring_first_ns")
+    return values
+
+
+def release_values(time, en_pfd, ref2x_pfd, div, arm, threshold):
+    """e0, the first period's shortfall and the PFD's lead on edge N (ns) of an aligned start: DIV's
+    first rise after ARM less the REF2X rise at the PFD that it pairs with (the first within 8 ns
+    before it, or after it), and the steady period over the fifth to seventh DIV rises."""
+    div_rises = edges.rising(time, div, threshold, name="DIV")
+    div_rises = div_rises[div_rises > arm]
+    if len(div_rises) < RELEASE_DIV_RISES:
+        raise MeasureError(f"release: DIV rose {len(div_rises)} times after ARM, not {RELEASE_DIV_RISES}")
+    first = div_rises[0]
+    edge_n = model_params.following([first - COMPARISON / 2], edges.rising(time, ref2x_pfd, threshold, name="REF2X"),
+                                    "release REF2X")[0]
+    if abs(first - edge_n) > 2e-9:
+        raise MeasureError(f"release: DIV's first rise is {(first - edge_n) * 1e9:.2f} ns from its REF2X edge")
+    pfd_on = edges.rising(time, en_pfd, threshold, name="EN_PFD")
+    if len(pfd_on) != 1 or not 0 < edge_n - pfd_on[0] < COMPARISON:
+        raise MeasureError("release: the PFD is not released in the REF2X gap before edge N")
+    steady = (div_rises[6] - div_rises[4]) / 2
+    return {"e0_ns": (first - edge_n) * 1e9, "ring_short_ns": (steady - (div_rises[1] - first)) * 1e9,
+            "pfd_lead_ns": (edge_n - pfd_on[0]) * 1e9}
+
+
+def release_plusargs(release):
+    """Plusargs of the aligned start from the release's block values."""
+    options = {"aligned": 1}
+    for name in RELEASE_KEYS:
+        if name in release:
+            options[name] = f"{release[name]:.4f}"
+    return options
+
+
+def trim_plusargs(form, current, k=1, band_pct=0.2, passes=6, skip=0):
+    """Plusargs of the trim: form 1 the difference of two successive pulses, 2 the pulse after k
+    comparisons with the pump off; current in amperes; the band on the measured error, the passes
+    before the time-out, and the comparisons passed over after each release (the pulse of the
+    last one passed over is then subtracted in either form)."""
+    if form not in (1, 2):
+        raise MeasureError(f"no trim form {form}")
+    return {"trim": form, "trim_k": k, "trim_i": f"{current:.6e}", "trim_band_pct": band_pct, "trim_passes": passes,
+            "trim_skip": skip}
+
+
 def sweep_figures(reference_lock, results):
     """Worst lock, its spread against the reference lock, and the share of tie_pp over the limit,
     from the figures of each run of a sweep."""
@@ -692,10 +867,20 @@ def sweep_figures(reference_lock, results):
             "tie_fail_pct": failing / len(results) * 100}
 
 
+def enable_figures(results):
+    """Worst lock and tie_pp over the runs of an EN sweep, and how many runs pass the TIE limit."""
+    if not results:
+        raise MeasureError("an empty sweep")
+    return {"lock_worst_ns": max(result["lock_ns"] for result in results),
+            "tie_worst_ps": max(result["tie_pp_ps"] for result in results),
+            "tie_over_150": sum(result["tie_pp_ps"] > TIE_LIMIT_PS for result in results)}
+
+
 def loop_values(model, pump_table, vco_table, precharge):
     """Every figure of the loop model's runs at the corner, and the phase margins."""
-    # Every run of the loop; the lock case and its sweeps run with the precharge, as the pll bench
-    # runs with FASTLOCK high.
+    # Every run of the loop. The lock case and its sweeps run as the top level is wired with
+    # FASTLOCK high: the precharge, then the PFD released at DONE with the ring running. The aligned
+    # start is not in the top level yet, so only the fast-lock study runs it (make aligned-study).
     aid = aid_plusargs(precharge)
     jobs = [("lock", dict(end_ns=LOCK_END_NS, **aid))]
     gains = [("icp_m5", 0.95, 1.0), ("icp_p5", 1.05, 1.0), ("kvco_m5", 1.0, 0.95), ("kvco_p5", 1.0, 1.05)]
@@ -705,30 +890,41 @@ def loop_values(model, pump_table, vco_table, precharge):
     jobs += [(name, dict(end_ns=STEP_END_NS, step_at_ns=STEP_AT_NS, **aid, **step)) for name, step in steps]
     jobs += [("v1", dict(end_ns=LOCK_END_NS)), ("no_doubler", dict(doubled=0, end_ns=NO_DOUBLER_END_NS)),
              ("no_doubler_fast", dict(doubled=0, end_ns=LOCK_END_NS, **aid))]
-    # FL-4 plateau: the EN instant over one reference period, V_PRE 20 mV either way
-    sweep = [(offset, en) for offset in PRECHARGE_OFFSETS for en in EN_OFFSETS_NS if (offset, en) != (0.0, 0)]
-    jobs += [(f"sweep_{offset * 1e3:+.0f}mv_{en}ns", dict(end_ns=AIDED_END_NS, en_ns=f"{EN_NS + en:.2f}",
-                                                          **aid_plusargs(precharge, offset)))
-             for offset, en in sweep]
+
+    # EN sweep: sixteen instants over one reference period, the lock case the first
+    enable = [(f"en_{en}ns", dict(end_ns=AIDED_END_NS, en_ns=f"{EN_NS + en:.2f}", **aid))
+              for en in ENABLE_OFFSETS_NS[1:]]
+    # FL-4 plateau: V_PRE 20 mV either way at eight of the instants
+    offsets = [(f"sweep_{offset * 1e3:+.0f}mv_{en}ns",
+                dict(end_ns=AIDED_END_NS, en_ns=f"{EN_NS + en:.2f}", **aid_plusargs(precharge, offset)))
+               for offset in PRECHARGE_OFFSETS if offset != 0.0 for en in EN_OFFSETS_NS]
+    jobs += enable + offsets
     results = dict(zip([name for name, _ in jobs], model.runs(jobs)))
 
     values = {}
     ref, out, singles = results["lock"]
-    main_figures = lock_figures(ref, out, singles)
+    main_figures = aligned_lock_figures(ref, out, singles)
     for key in ("lock_ns", "lock_residue_ps", "tie_pp_ps", "lock_step_ps", "fout_error_pct", "settled_phase_ps"):
         values[key] = main_figures[key]
     values["acquisition_ns"] = acquisition_ns(out, singles["en"], pll.reference_grid(ref).step)
     values["settling_ns"] = values["lock_ns"] - values["acquisition_ns"]
+    values["release_error_pct"] = main_figures["release_error_pct"]
+    values["release_model_e0_ps"] = main_figures["e0_ps"]
 
     # DR-3 plateau: Icp and Kvco each 5% either way
     locks = [values["lock_ns"]]
     for name, _, _ in gains:
-        values[f"lock_{name}_ns"] = lock_figures(*results[name])["lock_ns"]
+        values[f"lock_{name}_ns"] = aligned_lock_figures(*results[name])["lock_ns"]
         locks.append(values[f"lock_{name}_ns"])
     values["lock_gain_spread_pct"] = (max(locks) - min(locks)) / values["lock_ns"] * 100
 
-    swept = [main_figures] + [lock_figures(*results[name]) for name, _ in jobs[-len(sweep):]]
-    values.update(sweep_figures(values["lock_ns"], swept))
+    swept = [main_figures] + [aligned_lock_figures(*results[name]) for name, _ in enable]
+    values.update(enable_figures(swept))
+    plateau = swept + [aligned_lock_figures(*results[name]) for name, _ in offsets]
+    plateau_figures = sweep_figures(values["lock_ns"], plateau)
+    values["lock_offsets_worst_ns"] = plateau_figures["lock_worst_ns"]
+    values["lock_spread_pct"] = plateau_figures["lock_spread_pct"]
+    values["tie_fail_pct"] = plateau_figures["tie_fail_pct"]
 
     for name, _ in steps:
         values[f"settle_{name}_ns"], values[f"peak_{name}_ps"] = step_response(*results[name])
@@ -750,24 +946,30 @@ def loop_values(model, pump_table, vco_table, precharge):
 def main():
     bench = Bench()
     folder = bench.folder
-    if not bench.has_precharge():
-        raise MeasureError("the netlist has no precharge cell, so the precharge has no block simulation")
+    for cell, what in (("precharge", "the precharge"), ("retimer", "the aligned start")):
+        if not bench.has_cell(cell):
+            raise MeasureError(f"the netlist has no {cell} cell, so {what} has no block simulation")
 
-    # The VCO deck, and the filter and precharge decks, run beside the pump's, one ngspice thread
-    # each.
+    # The VCO and release decks, and the filter and precharge decks, run beside the pump's, one
+    # ngspice thread each. The release deck holds VCTL at the VCO table's lock voltage.
+    def vco_and_release():
+        vco_values = bench.vco()
+        return vco_values, bench.release(kvco_at(vco_values[0])[1])
+
     def filter_and_precharge():
         filter_values = bench.filter()
         return filter_values, bench.precharge(filter_values[1], filter_values[2])
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        vco_job = pool.submit(bench.vco)
+        vco_job = pool.submit(vco_and_release)
         precharge_job = pool.submit(filter_and_precharge)
         pump_table, timing = bench.pump()
-        vco_table, tau, t_div = vco_job.result()
+        (vco_table, tau, t_div), release = vco_job.result()
         (r1, c1, c2), precharge = precharge_job.result()
     kick = bench.kick(vco_table)
 
     (folder / "precharge.txt").write_text("".join(f"{name} {precharge[name]:.6g}\n" for name in PRECHARGE_KEYS))
+    (folder / "release.txt").write_text(f"e0_ns {release['e0_ns']:.6g}\nring_short_ns {release['ring_short_ns']:.6g}\n")
     (folder / "pump.table").write_text("".join(f"{v:.4f} {a:.6e} {b:.6e} {q:.6e}\n" for v, a, b, q in pump_table))
     (folder / "vco.table").write_text("".join(f"{v:.4f} {f:.6e}\n" for v, f in vco_table))
     (folder / "kick.table").write_text("".join(f"{t:.1f} {v:.6e}\n" for t, v in kick))
@@ -804,8 +1006,11 @@ def main():
         "div_start": precharge["div_start"],
     })
     values["pre_done_ns"] = precharge["release_ns"]
+    values["release_e0_ps"] = release["e0_ns"] * 1e3
+    values["release_short_ps"] = release["ring_short_ns"] * 1e3
+    values["release_pfd_lead_ns"] = release["pfd_lead_ns"]
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(post.figure_line(name, value))
     print("source: model")
 
 

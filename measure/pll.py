@@ -10,6 +10,7 @@ MULTIPLY = 4
 WINDOW = 500e-9
 PHASE_TOLERANCE = 150e-12
 FREQUENCY_TOLERANCE = 0.01
+UNKNOWN = float("nan")
 TONES = {"tie_ripple_ps": 25e6, "tie_spacing_ps": 31.25e6, "tie_feedthrough_ps": 62.5e6}
 
 
@@ -136,15 +137,15 @@ def figures(ref_edges, out_edges, en_rise, end):
     window_edges = out_edges[after]
     f_mean = (len(window_edges) - 1) / (window_edges[-1] - window_edges[0])
 
-    # v, the phase moved over the output period that ends on the lock edge
-    if lock == 0:
-        raise MeasureError("CLKOUT is within the band from its first edge, so the step into it is unknown")
+    # v, the phase moved over the output period that ends on the lock edge. A loop released inside
+    # the band locks on its first edge, which has no period before it, so v is unknown there.
+    step_in = abs(error[lock] - error[lock - 1]) * 1e12 if lock > 0 else UNKNOWN
     values = {
         "lock_ns": (t_lock - en_rise) * 1e9,
         "fout_error_pct": abs(f_mean / grid.f_out - 1) * 100,
         "tie_pp_ps": float(np.ptp(error[after])) * 1e12,
         "lock_residue_ps": (error[lock] - settled) * 1e12,
-        "lock_step_ps": abs(error[lock] - error[lock - 1]) * 1e12,
+        "lock_step_ps": step_in,
         "settled_phase_ps": settled * 1e12,
         "tie_settled_pp_ps": float(np.ptp(error[tail])) * 1e12,
     }
@@ -153,3 +154,37 @@ def figures(ref_edges, out_edges, en_rise, end):
         values[name] = size * 1e12
     values["ref_to_out_ps"] = ref_to_out(ref_edges, out_edges, end - WINDOW, grid.step) * 1e12
     return values
+
+
+def release_figures(release, ref_edges, div_edges, out_edges, nominal=125e6):
+    """e0 (ps), DIV's first rise after the PFD's release less the REF2X edge at the PFD nearest to
+    it, and the VCO's frequency error (%) at the release. A ring that runs before the release is
+    timed over its last four CLKOUT periods before it, where no pump pulse has moved VCTL yet. A
+    held ring is timed over the four periods after its first, which is short after a hold."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    div_after = div_edges[div_edges > release]
+    before = out_edges[(out_edges <= release) & (out_edges > release - 64e-9)]
+    after = out_edges[out_edges > release]
+    if len(div_after) == 0 or len(after) < 6:
+        raise MeasureError(f"too few DIV or CLKOUT edges after the release at {release * 1e9:.2f} ns")
+    if len(ref_edges) == 0:
+        raise MeasureError("no REF2X edge at the PFD")
+    first = div_after[0]
+    paired = ref_edges[np.argmin(np.abs(ref_edges - first))]
+    span = before[-5:] if len(before) >= 5 else after[1:6]
+    frequency = 4 / (span[-1] - span[0])
+    return {"e0_ps": (first - paired) * 1e12, "release_error_pct": (frequency / nominal - 1) * 100}
+
+
+def bias_kick(time, vref, pre_fall, before=20e-9, after=300e-9):
+    """Largest excursion (mV) of the VCO's VREF over the 300 ns after PRE falls, from its mean over
+    the 20 ns before."""
+    time = np.asarray(time, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    base = (time >= pre_fall - before) & (time < pre_fall)
+    span = (time >= pre_fall) & (time <= pre_fall + after)
+    if time[0] > pre_fall - before or time[-1] < pre_fall + after:
+        raise MeasureError(f"the run does not cover {before * 1e9:.0f} ns before and {after * 1e9:.0f} ns after PRE falls")
+    return float(np.abs(vref[span] - vref[base].mean()).max()) * 1e3

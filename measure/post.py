@@ -33,9 +33,17 @@ def source(folder):
     return ", ".join(parts)
 
 
+def figure_line(name, value):
+    """name = number, or "name: unknown" for a figure that the run cannot give (a NaN), which no
+    row may then read as a number."""
+    if value != value:
+        return f"{name}: unknown"
+    return f"{name} = {value:.6g}"
+
+
 def report(values, folder):
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(figure_line(name, value))
     print(f"source: {source(folder)}")
 
 

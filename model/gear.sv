@@ -1,4 +1,5 @@
-// Gear: pump current times K and R1 over sqrt(K) from EN, until UP and DN agree for N comparisons
+// Gear: pump current times K and R1 over sqrt(K) from EN, until UP and DN agree for N comparisons.
+// A K under 1, or another R1 scale, serves as damping for the approach.
 `timescale 1ns/1fs
 
 module gear #(
@@ -15,12 +16,15 @@ module gear #(
     output logic on
 );
 
-    real k, t_up, t_dn;
-    int  good, seen;
+    real k, r1, t_up, t_dn;
+    int  good, seen, ends;
     bit  ending;
 
+    // With +gear_end=0 the gear stays on to the end of the run.
     initial begin
         if (!$value$plusargs("gear_k=%f", k)) k = K;
+        if (!$value$plusargs("gear_r1=%f", r1)) r1 = 1.0 / $sqrt(k);
+        if (!$value$plusargs("gear_end=%d", ends)) ends = 1;
         gain     = 1.0;
         r1_scale = 1.0;
         on       = 1'b0;
@@ -28,13 +32,13 @@ module gear #(
     end
 
     always @(posedge en)
-        if (k > 1.0) begin
+        if (k != 1.0 || r1 != 1.0) begin
             good     = 0;
             seen     = 0;
             ending   = 1'b0;
             on       = 1'b1;
             gain     = k;
-            r1_scale = 1.0 / $sqrt(k);
+            r1_scale = r1;
         end
 
     always @(negedge en) begin
@@ -53,7 +57,7 @@ module gear #(
         if (on) begin
             good = (t_up - t_dn < WINDOW_NS && t_dn - t_up < WINDOW_NS) ? good + 1 : 0;
             seen = seen + 1;
-            if (good >= COMPARISONS || seen >= TIMEOUT)
+            if (ends != 0 && (good >= COMPARISONS || seen >= TIMEOUT))
                 ending = 1'b1;
         end
 

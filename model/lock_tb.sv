@@ -86,4 +86,43 @@ module lock_tb;
     always @(negedge u_loop.geared)
         if (en) $fdisplay(edges, "gear_off %.6f", $realtime);
 
+    // The release into the closed loop: the VCO's period there, and the first UP and DN rises,
+    // whose difference is DIV's first edge less the REF2X edge that it pairs with (e0). In the
+    // aligned start the ring's final release is also the start of CLKOUT's measured edges.
+    bit  watching = 1'b0;
+    bit  seen_up  = 1'b0;
+    bit  seen_dn  = 1'b0;
+
+    task automatic closing;
+        watching = 1'b1;
+        $fdisplay(edges, "period %.6f", 1.0e9 / u_loop.u_vco.frequency);
+    endtask
+
+    always @(negedge u_loop.hold)
+        if (en && !u_loop.gated) closing();
+
+    always @(posedge u_loop.pfd_on)
+        if (!u_loop.measuring && !watching) watching = 1'b1;
+
+    always @(posedge u_loop.ring_run)
+        if (!u_loop.measuring) begin
+            $fdisplay(edges, "start %.6f", $realtime);
+            closing();
+        end
+
+    always @(posedge u_loop.up)
+        if (watching && !seen_up) begin
+            seen_up = 1'b1;
+            $fdisplay(edges, "first_up %.6f", $realtime);
+        end
+
+    always @(posedge u_loop.dn)
+        if (watching && !seen_dn) begin
+            seen_dn = 1'b1;
+            $fdisplay(edges, "first_dn %.6f", $realtime);
+        end
+
+    always @(u_loop.passes)
+        if (u_loop.passes > 0) $fdisplay(edges, "pass %.6f", $realtime);
+
 endmodule

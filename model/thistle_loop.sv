@@ -1,5 +1,5 @@
 // Loop model of thistle-lock: doubler, PFD, pump, filter, VCO and divider, wired as the top level,
-// with the precharge and the gear
+// with the precharge, the gear, the aligned start and the trim
 `timescale 1ns/1fs
 
 module thistle_loop #(
@@ -26,8 +26,12 @@ module thistle_loop #(
 );
 
     logic ref2x, compare, div, div4, feedback, up, dn, hold, enable, geared, pre_end;
-    real  current, current_z, kick_charge, gain, r1_scale, vz, bias_offset, vctl_ring;
-    int   kicks;
+    logic gated, pfd_on, divider_clear, ring_run, measuring, again;
+    logic pump_up = 1'b0;
+    logic pump_dn = 1'b0;
+    real  current, current_z, precharge_current, trim_current, kick_charge, gain, r1_scale, vz;
+    real  bias_offset, vctl_ring;
+    int   kicks, passes;
 
     doubler #(.T_RISE_NS(T_RISE_NS), .T_FALL_NS(T_FALL_NS), .WIDTH_NS(WIDTH_NS))
         u_doubler (.ref_in(ref_in), .ref2x(ref2x));
@@ -37,8 +41,17 @@ module thistle_loop #(
     assign feedback = DOUBLED ? div : div4;
 
     // The precharge holds the PFD reset while it charges the filter.
-    precharge u_precharge (.en(en), .vz(vz), .current(current_z), .hold(hold));
-    assign enable = en && !hold;
+    precharge u_precharge (.en(en), .vz(vz), .current(precharge_current), .hold(hold));
+
+    // In the aligned start the release, not DONE, lets the PFD go.
+    aligned_start #(.T_RISE_NS(T_RISE_NS), .T_FALL_NS(T_FALL_NS), .T_DIV_NS(T_DIV_NS))
+        u_align (.en(en), .hold(hold), .again(again), .ref_in(ref_in), .ref2x(ref2x), .gated(gated),
+                 .pfd_on(pfd_on), .divider_clear(divider_clear), .ring_run(ring_run));
+    assign enable = en && (gated ? pfd_on : !hold);
+
+    trim u_trim (.en(en), .gated(gated), .up(up), .dn(dn), .pfd_on(pfd_on), .measuring(measuring),
+                 .again(again), .current(trim_current), .passes(passes));
+    assign current_z = precharge_current + trim_current;
 
     // The controller ends the precharge request at the third REF rise after DONE (two synchroniser
     // flops, then its own), and the block's turn-off kicks the VCO's bias.
@@ -64,8 +77,13 @@ module thistle_loop #(
 
     gear u_gear (.en(en), .up(up), .dn(dn), .gain(gain), .r1_scale(r1_scale), .on(geared));
 
+    // The trim measures with the pump off. The gates are declared low, so that time zero shows the
+    // pump no falling UP, which would put a reset charge on the filter.
+    always @(up or measuring) pump_up = up && !measuring;
+    always @(dn or measuring) pump_dn = dn && !measuring;
+
     cp #(.SCALE(ICP_SCALE))
-        u_cp (.up(up), .dn(dn), .vctl(vctl), .gain(gain), .current(current), .kick_charge(kick_charge),
+        u_cp (.up(pump_up), .dn(pump_dn), .vctl(vctl), .gain(gain), .current(current), .kick_charge(kick_charge),
               .kicks(kicks));
 
     lpf #(.R1(R1), .C1(C1), .C2(C2))
@@ -73,11 +91,11 @@ module thistle_loop #(
                .r1_scale(r1_scale), .vctl(vctl), .vz(vz));
 
     vco #(.TAU_NS(TAU_VCO_NS), .GAIN(KVCO_SCALE), .V_START(V_RING_START))
-        u_vco (.vctl(vctl_ring), .ck(clkout));
+        u_vco (.vctl(vctl_ring), .run(ring_run), .ck(clkout));
 
     // The divider starts in the state that its cell takes at power-up with CK low. The second stage
     // of the loop without the doubler has no such figure and starts low.
-    div2 #(.T_CQ_NS(T_DIV_NS), .START(DIV_START > 0.5)) u_div (.ck(clkout), .div(div));
-    div2 #(.T_CQ_NS(T_DIV_NS)) u_div4 (.ck(div), .div(div4));
+    div2 #(.T_CQ_NS(T_DIV_NS), .START(DIV_START > 0.5)) u_div (.ck(clkout), .clear(divider_clear), .div(div));
+    div2 #(.T_CQ_NS(T_DIV_NS)) u_div4 (.ck(div), .clear(1'b0), .div(div4));
 
 endmodule

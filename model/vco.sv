@@ -11,6 +11,7 @@ module vco #(
     parameter real   V_START  = 0.0
 ) (
     input  real  vctl,
+    input  logic run,
     output logic ck
 );
 
@@ -24,6 +25,13 @@ module vco #(
     real phase;
     real frequency;
     bit  running;
+    int  aligned;
+    bit  gated;
+    real first_short;
+    logic ring;
+
+    // A gated ring gives no edge while RUN is low.
+    assign ck = ring && (run || !gated);
 
     // f(VCTL) table
     // One point a line, "volts hertz", in rising volts. Outside the table the end values hold.
@@ -88,11 +96,32 @@ module vco #(
 
     initial begin
         load_table();
-        ck    = 1'b0;
+        if (!$value$plusargs("aligned=%d", aligned)) aligned = 0;
+        if (!$value$plusargs("ring_short_ns=%f", first_short)) first_short = 0.0;
+        gated = aligned != 0;
+        ring  = 1'b0;
         v_in  = vctl;
         phase = 0.0;
-        running = V_START <= 0.0;
+        running = V_START <= 0.0 && !gated;
     end
+
+    // Gated ring
+    // RUN's rise gives the first CK rise at once. The held ring's nodes start from the rails, so its
+    // first period is shorter than a running ring's by the block simulation's ring_short_ns.
+    always @(posedge run)
+        if (gated) begin
+            running = 1'b1;
+            ring    = 1'b1;
+            phase   = first_short * 1.0e-9 * f_of(v_in);
+            if (phase > 0.49) phase = 0.49;
+        end
+
+    always @(negedge run)
+        if (gated) begin
+            running = 1'b0;
+            ring    = 1'b0;
+            phase   = 0.0;
+        end
 
     // Phase integration
     // Each step adds f x STEP to the phase, and ck toggles at the interpolated instant of every
@@ -106,13 +135,13 @@ module vco #(
         v_in      = v_in + (vctl - v_in) * (1.0 - $exp(-STEP_NS / TAU_NS));
         frequency = f_of(v_in);
         if (!running) begin
-            if (vctl >= V_START) begin
+            if (!gated && vctl >= V_START) begin
                 running = 1'b1;
-                ck      = 1'b1;
+                ring    = 1'b1;
                 phase   = 0.0;
             end
         end else if (phase + frequency * STEP_NS * 1.0e-9 >= 0.5) begin
-            ck    <= #((0.5 - phase) / (frequency * 1.0e-9)) ~ck;
+            ring  <= #((0.5 - phase) / (frequency * 1.0e-9)) ~ring;
             phase = phase + frequency * STEP_NS * 1.0e-9 - 0.5;
         end else
             phase = phase + frequency * STEP_NS * 1.0e-9;

@@ -1,8 +1,9 @@
-// Fast-lock controller of thistle-lock. Every rise of EN with fastlock high requests the precharge of
-// the loop filter (pre) and holds the PFD reset (hold), so no pump switch is on while the filter
-// charges. The aid ends on the precharge block's pre_done, on a time-out 12 reference cycles after
-// the reset's release, or on tm_en, and stays ended until EN falls. hold drops on pre_done at once,
-// and otherwise one reference cycle after pre has fallen.
+// Fast-lock controller of thistle-lock. Every rise of EN with FASTLOCK high requests the precharge of
+// the loop filter (pre), holds the PFD reset (hold) and keeps the ring and the divider stopped by
+// leaving arm low. The aid ends on the precharge block's pre_done, on a time-out 12 reference cycles
+// after the reset's release, or on tm_en, and stays ended until EN falls. arm then rises and the
+// retimer in the analog core releases the PFD and the ring on the next REF2X edges, so the start is
+// aligned to the reference whatever the instant of EN. FASTLOCK is taken as it stands when EN rises.
 `timescale 1ns/1ps
 
 module fast_lock (
@@ -12,10 +13,19 @@ module fast_lock (
     input  logic fastlock,
     input  logic pre_done,
     output logic pre,
-    output logic hold
+    output logic hold,
+    output logic arm
 );
 
     localparam logic [3:0] TIMEOUT_CYCLES = 4'd12;
+
+    // Mode, held while EN is high
+    // FASTLOCK is taken at every REFBUF edge while EN is low and kept from EN's rise on, so a change
+    // during a lock neither starts nor ends a precharge.
+    logic fast;
+
+    always_ff @(posedge clk_ref)
+        if (!rst_n) fast <= fastlock;
 
     // Reset synchroniser
     // Assertion is asynchronous, so pre and hold are cleared as soon as EN falls.
@@ -70,8 +80,10 @@ module fast_lock (
                 released <= 1'b1;
         end
 
-    // pre_done is used directly so that the PFD starts as soon as the charge switch is off.
-    assign pre  = fastlock & rst_n & ~tm_en & ~ended;
-    assign hold = fastlock & ~released & ~pre_done;
+    // pre_done is used directly so that the release is armed as soon as the charge switch is off.
+    // The retimer resolves arm against REF2X, so it may rise at any time.
+    assign pre  = fast & rst_n & ~tm_en & ~ended;
+    assign hold = fast & ~released & ~pre_done;
+    assign arm  = rst_n & (~fast | released | pre_done);
 
 endmodule

@@ -12,6 +12,7 @@ module thistle_logic (
     output logic       open,
     output logic       tg_on,
     output logic       pre,
+    output logic       arm,
     output logic [7:0] count,
     output logic       done,
     output logic       pass
@@ -40,7 +41,8 @@ module thistle_logic (
         .fastlock(fastlock),
         .pre_done(pre_done),
         .pre     (pre),
-        .hold    (hold)
+        .hold    (hold),
+        .arm     (arm)
     );
 
     assign open = test_open | hold;

@@ -38,6 +38,7 @@ module fast_lock_tb;
     logic       open;
     logic       tg_on;
     logic       pre;
+    logic       arm;
     logic [7:0] count;
     logic       done;
     logic       pass;
@@ -60,12 +61,20 @@ module fast_lock_tb;
         .open    (open),
         .tg_on   (tg_on),
         .pre     (pre),
+        .arm     (arm),
         .count   (count),
         .done    (done),
         .pass    (pass)
     );
 
     assign hold = dut.controller.hold;
+
+    // Mode as the controller must take it: FASTLOCK at each REFBUF edge while EN is low, then held
+    logic mode = 1'b1;
+
+    always @(posedge clk_ref)
+        if (rst_n !== 1'b1)
+            mode <= fastlock;
 
     tm_seq reference (
         .clk_ref(clk_ref),
@@ -88,8 +97,8 @@ module fast_lock_tb;
 
     assign vctl = (tg_on === 1'b1) ? vctl_pin : VCTL_LOCKED;
 
-    vco #(.TABLE(`TYP_TABLE), .STEP_NS(VCO_STEP_NS)) vco_typ (.vctl(vctl), .ck(ck));
-    div2 divider (.ck(ck), .div(clk_div));
+    vco #(.TABLE(`TYP_TABLE), .STEP_NS(VCO_STEP_NS)) vco_typ (.vctl(vctl), .run(1'b1), .ck(ck));
+    div2 divider (.ck(ck), .clear(1'b0), .div(clk_div));
 
     // Precharge block stand-in
     // DONE rises charge_ns after PRE while EN is high, unless the comparator is stuck, and falls
@@ -135,13 +144,14 @@ module fast_lock_tb;
     // Monitors
     // Sampled between clock edges all through the run, each records its first violation in a
     // scenario. close_scenario makes one check of each.
-    localparam int MONITORS = 5;
+    localparam int MONITORS = 7;
 
     logic      violated  [MONITORS];
     string     violation [MONITORS];
     realtime   violated_at [MONITORS];
     logic      pre_ended;
     logic      hold_ended;
+    logic      armed;
 
     task automatic flag(input int monitor, input string what);
         if (!violated[monitor]) begin
@@ -172,6 +182,7 @@ module fast_lock_tb;
             violated[i] = 1'b0;
         pre_ended  = 1'b0;
         hold_ended = 1'b0;
+        armed      = 1'b0;
         #(SAMPLE_NS / 2);
         forever begin
             // No pump switch while the precharge switch changes
@@ -186,9 +197,29 @@ module fast_lock_tb;
                                   ref_count, ref_done, ref_pass, hold));
 
             // Version 1's loop with FASTLOCK low
-            if (fastlock === 1'b0 && (pre !== 1'b0 || hold !== 1'b0 || open !== ref_open))
+            if (mode === 1'b0 && (pre !== 1'b0 || hold !== 1'b0 || open !== ref_open))
                 flag(2, $sformatf("pre = %b, hold = %b, open = %b with FASTLOCK low", pre, hold,
                                   open));
+
+            // Ring and divider held while the filter charges, and with EN low
+            if (rst_n !== 1'b1 && arm !== 1'b0)
+                flag(5, $sformatf("arm = %b with EN low", arm));
+            else if (pre === 1'b1 && pre_done === 1'b0 && arm !== 1'b0)
+                flag(5, $sformatf("arm = %b with pre high and pre_done low", arm));
+            else if (rst_n === 1'b1 && mode === 1'b0 && arm !== 1'b1)
+                flag(5, $sformatf("arm = %b with FASTLOCK low", arm));
+
+            // One release per rise of EN, never after the PFD's
+            if (rst_n !== 1'b1)
+                armed = 1'b0;
+            else begin
+                if (armed && arm !== 1'b1)
+                    flag(6, $sformatf("arm = %b after it rose", arm));
+                if (hold === 1'b0 && arm !== 1'b1)
+                    flag(6, $sformatf("arm = %b with hold low", arm));
+                if (arm === 1'b1)
+                    armed = 1'b1;
+            end
 
             // One aid per rise of EN
             if (rst_n !== 1'b1) begin
@@ -267,9 +298,11 @@ module fast_lock_tb;
         expect_bit("pre as EN rose", pre, 1'b1);
         expect_bit("open as EN rose", open, 1'b1);
 
+        expect_bit("arm as EN rose", arm, 1'b0);
         wait_for("pre_done", PRE_DONE, 1'b1, charge + 1.0, waited);
         #(SETTLE_NS);
         expect_bit("open as pre_done rose", open, 1'b0);
+        expect_bit("arm as pre_done rose", arm, 1'b1);
         wait_for("pre falling", PRE, 1'b0, 3.0 * REF_PERIOD_NS, waited);
         expect_time("pre fell after pre_done", waited + SETTLE_NS, 0.0, 3.0 * REF_PERIOD_NS);
 
@@ -314,9 +347,11 @@ module fast_lock_tb;
         if (pre === 1'b0) begin
             #(REF_PERIOD_NS - 2.0 * SETTLE_NS);
             expect_bit("open a cycle after pre fell", open, 1'b1);
+            expect_bit("arm a cycle after pre fell", arm, 1'b0);
             wait_for("open falling", OPEN, 1'b0, REF_PERIOD_NS, waited);
             expect_time("open fell after pre", $realtime - pre_fell, REF_PERIOD_NS - 1.0,
                         REF_PERIOD_NS + 1.0);
+            expect_bit("arm as open fell", arm, 1'b1);
         end else begin
             checks += 3;
             failures += 3;
@@ -394,6 +429,7 @@ module fast_lock_tb;
         wait_for("done", DONE, 1'b1, DONE_LATEST * REF_PERIOD_NS, waited);
         expect_bit("pre at done", pre, 1'b0);
         expect_bit("open at done", open, 1'b1);
+        expect_bit("arm at done", arm, 1'b1);
 
         // Relock with the aid off
         @(negedge clk_ref);
@@ -418,6 +454,7 @@ module fast_lock_tb;
         raise_en(6.6);
         expect_bit("pre as EN rose", pre, 1'b0);
         expect_bit("open as EN rose", open, 1'b0);
+        expect_bit("arm as EN rose", arm, 1'b1);
         wait_cycles(WATCH_CYCLES);
         expect_bit("pre_done", pre_done, 1'b0);
 
@@ -436,6 +473,39 @@ module fast_lock_tb;
         wait_cycles(5);
         drop_en(11.2);
         close_scenario();
+    endtask
+
+    // FASTLOCK changed while EN is high: the mode stays as it was at EN's rise
+    task automatic mode_change(input string name, input logic at_rise, input int change_at);
+        real  waited;
+        logic in_charge;
+        open_scenario(name);
+        charge_ns = 150.0;
+        stuck     = 1'b0;
+        fastlock  = at_rise;
+        wait_cycles(2);
+        raise_en(10.3);
+        expect_bit("pre as EN rose", pre, at_rise);
+        wait_cycles(change_at);
+        fastlock = ~at_rise;
+        #(SETTLE_NS);
+        in_charge = at_rise && change_at * REF_PERIOD_NS < charge_ns;
+        expect_bit("pre as FASTLOCK changed", pre, in_charge);
+        expect_bit("arm as FASTLOCK changed", arm, ~in_charge);
+        if (in_charge) begin
+            wait_for("pre_done", PRE_DONE, 1'b1, charge_ns + 1.0, waited);
+            #(SETTLE_NS);
+            expect_bit("arm as pre_done rose", arm, 1'b1);
+            wait_for("pre falling", PRE, 1'b0, 3.0 * REF_PERIOD_NS, waited);
+        end
+        wait_cycles(WATCH_CYCLES);
+        expect_bit("pre at the end", pre, 1'b0);
+        expect_bit("open at the end", open, 1'b0);
+        expect_bit("arm at the end", arm, 1'b1);
+        drop_en(5.2);
+        close_scenario();
+        fastlock = 1'b1;
+        wait_cycles(2);
     endtask
 
     // Sequence
@@ -477,6 +547,12 @@ module fast_lock_tb;
         fastlock = 1'b1;
         wait_cycles(2);
         precharge("precharge after FASTLOCK low", 90.0, 9.0);
+
+        // FASTLOCK moved during a lock
+        mode_change("FASTLOCK falling during the precharge", 1'b1, 1);
+        mode_change("FASTLOCK falling after the precharge", 1'b1, 8);
+        mode_change("FASTLOCK rising after EN", 1'b0, 2);
+        precharge("precharge after FASTLOCK moved", 90.0, 2.6);
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

@@ -9,7 +9,7 @@ module thistle_logic_reset_tb;
     localparam real WATCH_NS      = 800.0;
     localparam real CHARGE_NS     = 90.0;
     localparam int  UNITS         = 4;
-    localparam int  BITS          = 13;
+    localparam int  BITS          = 14;
 
     // Clocks and inputs
     // DIV runs a little slower than 62.5 MHz, so its edges walk across the reference edges.
@@ -26,6 +26,7 @@ module thistle_logic_reset_tb;
     logic       open     [UNITS];
     logic       tg_on    [UNITS];
     logic       pre      [UNITS];
+    logic       arm      [UNITS];
     logic [7:0] count    [UNITS];
     logic       done     [UNITS];
     logic       pass     [UNITS];
@@ -47,6 +48,7 @@ module thistle_logic_reset_tb;
             .open    (open[unit]),
             .tg_on   (tg_on[unit]),
             .pre     (pre[unit]),
+            .arm     (arm[unit]),
             .count   (count[unit]),
             .done    (done[unit]),
             .pass    (pass[unit])
@@ -67,9 +69,10 @@ module thistle_logic_reset_tb;
     // zero depends on the order in which the simulator starts its processes, and the reset is only
     // certain to have taken effect at that clock edge.
     function automatic string bit_name(input int i);
-        if (i == 12) return "open";
-        if (i == 11) return "tg_on";
-        if (i == 10) return "pre";
+        if (i == 13) return "open";
+        if (i == 12) return "tg_on";
+        if (i == 11) return "pre";
+        if (i == 10) return "arm";
         if (i == 1)  return "done";
         if (i == 0)  return "pass";
         return $sformatf("count[%0d]", i - 2);
@@ -92,7 +95,7 @@ module thistle_logic_reset_tb;
         forever begin
             if (watching)
                 for (int n = 0; n < UNITS; n++) begin
-                    bits = {open[n], tg_on[n], pre[n], count[n], done[n], pass[n]};
+                    bits = {open[n], tg_on[n], pre[n], arm[n], count[n], done[n], pass[n]};
                     for (int i = 0; i < BITS; i++)
                         if ($isunknown(bits[i]) && !unknown[n][i]) begin
                             unknown[n][i] = 1'b1;

@@ -65,11 +65,11 @@ module tm_seq_tb;
 
     assign vctl = (tg_on === 1'b1) ? vctl_pin : VCTL_LOCKED;
 
-    vco #(.TABLE(`TYP_TABLE), .STEP_NS(VCO_STEP_NS))  vco_typ  (.vctl(vctl), .ck(ck_typ));
-    vco #(.TABLE(`FAST_TABLE), .STEP_NS(VCO_STEP_NS)) vco_fast (.vctl(vctl), .ck(ck_fast));
+    vco #(.TABLE(`TYP_TABLE), .STEP_NS(VCO_STEP_NS))  vco_typ  (.vctl(vctl), .run(1'b1), .ck(ck_typ));
+    vco #(.TABLE(`FAST_TABLE), .STEP_NS(VCO_STEP_NS)) vco_fast (.vctl(vctl), .run(1'b1), .ck(ck_fast));
 
-    div2 div2_typ  (.ck(ck_typ), .div(div_typ));
-    div2 div2_fast (.ck(ck_fast), .div(div_fast));
+    div2 div2_typ  (.ck(ck_typ), .clear(1'b0), .div(div_typ));
+    div2 div2_fast (.ck(ck_fast), .clear(1'b0), .div(div_fast));
 
     assign clk_div = fast ? div_fast : div_typ;
 

@@ -36,6 +36,26 @@ def test_step_into_the_band(residue):
     assert values["lock_step_ps"] == pytest.approx(abs(residue - 400e-12) * 1e12, abs=0.5)
 
 
+@pytest.mark.parametrize("residue", [100e-12, -100e-12])
+def test_inside_the_band_from_the_first_edge(residue):
+    values, out, error = run(lock_edge=0, residue=residue, tau=15)
+    assert values["lock_ns"] == pytest.approx((out[0] - generate.EN_RISE) * 1e9, abs=1e-6)
+    assert np.isnan(values["lock_step_ps"])
+    assert values["lock_residue_ps"] == pytest.approx(residue * 1e12, abs=0.5)
+    window = out <= out[0] + 500e-9
+    assert values["tie_pp_ps"] == pytest.approx(np.ptp(error[window]) * 1e12, abs=1e-3)
+
+
+def test_one_edge_out_of_the_band_gives_a_step():
+    # The same run with its first edge pushed just out of the band locks on the second edge.
+    ref, out, error = generate.pll_edges(lock_edge=0, residue=100e-12, tau=15, end=END)
+    out = out.copy()
+    out[0] += 60e-12
+    values = pll.figures(ref, out, generate.EN_RISE, END)
+    assert values["lock_ns"] == pytest.approx((out[1] - generate.EN_RISE) * 1e9, abs=1e-6)
+    assert values["lock_step_ps"] == pytest.approx(abs(error[1] - error[0] - 60e-12) * 1e12, abs=0.01)
+
+
 def test_tie_pp_over_the_window_after_lock():
     values, out, error = run(residue=120e-12, tau=15)
     lock = out[100]
@@ -148,3 +168,40 @@ def test_too_few_edges():
         pll.figures(ref[:2], out, generate.EN_RISE, END)
     with pytest.raises(MeasureError, match="too few"):
         pll.figures(ref, out[:5], generate.EN_RISE, END)
+
+
+def test_release_pairs_the_first_div_edge_with_the_nearest_ref2x_edge():
+    ref2x = np.arange(20) * 16e-9 + 2e-9
+    run_rise = ref2x[5] + 0.3e-9
+    for e0 in (35e-12, -40e-12):
+        div = ref2x[6:] + e0
+        out = ref2x[6] + e0 + np.arange(12) * 8e-9 / 1.002
+        values = pll.release_figures(run_rise, ref2x, div, out)
+        assert values["e0_ps"] == pytest.approx(e0 * 1e12, abs=1e-6)
+        assert values["release_error_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_a_running_ring_is_timed_before_the_release():
+    ref2x = np.arange(20) * 16e-9 + 2e-9
+    release = ref2x[5] + 0.3e-9
+    slow = release - 100e-9 + np.arange(16) * 8e-9 / 0.9
+    fast = slow[slow > release][0] + 1e-9 + np.arange(12) * 8e-9 / 1.2
+    out = np.concatenate([slow[slow <= release], fast])
+    div = out[out > release][::2]
+    values = pll.release_figures(release, ref2x, div, out)
+    assert values["release_error_pct"] == pytest.approx(-10, abs=1e-6)
+
+
+def test_release_without_edges_after_run_fails():
+    ref2x = np.arange(20) * 16e-9
+    with pytest.raises(MeasureError, match="too few"):
+        pll.release_figures(400e-9, ref2x, ref2x[:5], ref2x[:5])
+
+
+def test_bias_kick_from_the_mean_before_pre_falls():
+    time = np.arange(0, 600e-9, 0.1e-9)
+    vref = np.full_like(time, 0.58)
+    vref[(time > 250e-9) & (time < 260e-9)] += 1.5e-3
+    assert pll.bias_kick(time, vref, 200e-9) == pytest.approx(1.5, abs=1e-9)
+    with pytest.raises(MeasureError):
+        pll.bias_kick(time, vref, 5e-9)

@@ -29,7 +29,19 @@ def test_pll_post(tmp_path):
     assert values["lock_ns"] == pytest.approx((out[100] - generate.EN_RISE) * 1e9, abs=1e-3)
     assert values["tie_ripple_ps"] == pytest.approx(40, abs=0.5)
     assert values["ref_to_out_ps"] == pytest.approx(600, abs=2)
+    assert values["kick_mv"] == pytest.approx(0, abs=1e-9)
+    assert "e0_ps" in values and "release_error_pct" in values
     assert done.stdout.splitlines()[-1] == "source: schematic"
+
+
+def test_pll_post_prints_an_unknown_step(tmp_path):
+    ref, out, _ = generate.pll_edges(lock_edge=0, residue=90e-12)
+    generate.pll_raw(tmp_path / "pll.raw", ref, out)
+    done, values = post("pll_post", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["lock_ns"] == pytest.approx((out[0] - generate.EN_RISE) * 1e9, abs=1e-3)
+    assert "lock_step_ps" not in values
+    assert "lock_step_ps: unknown" in done.stdout.splitlines()
 
 
 def test_pll_post_ascii_and_extraction(tmp_path):

@@ -84,13 +84,22 @@ def pll_edges(lock_edge=100, settled=600e-12, residue=120e-12, tau=15, tones=(),
     return ref, grid + error, error
 
 
-def pll_raw(path, ref, out, end=3e-6, sample=20e-12, binary=True):
+def pll_raw(path, ref, out, end=3e-6, sample=20e-12, binary=True, release=150e-9, pre_fall=200e-9):
+    """The pll bench's vectors: DIV on every second CLKOUT edge, REF2X at both REF edges, OPEN high
+    until the release, PRE high from EN until pre_fall, and a flat VREF."""
     time = np.arange(0, end + sample / 2, sample)
+    ref = np.asarray(ref, dtype=float)
+    ref2x = np.sort(np.concatenate([ref, ref + REF_PERIOD / 2]))
     return write(path, {
         "time": time,
         "v(en)": step(time, EN_RISE),
         "v(ref)": clock(time, ref),
         "V(CLKOUT)": clock(time, out, edge=100e-12),
+        "div": clock(time, np.asarray(out)[::2]),
+        "ref2x": clock(time, ref2x[ref2x < end - 1e-9]),
+        "open": VDD - step(time, release),
+        "pre": waveform(time, [EN_RISE], [pre_fall]),
+        "vref": np.full_like(time, 0.58),
     }, binary=binary)
 
 
