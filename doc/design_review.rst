@@ -254,8 +254,8 @@ review of the previous landing.
      - blocks the 140 ps budget; risks tie_pp
      - measure/pll.py takes a lock at the first edge when the phase is inside the band from there, and
        prints v as unknown. The pll bench prints v, the residue, e0 and the frequency error at the
-       release. Still open: on transistors the aligned start leaves the VCO 7% slow, tie_pp reads 125.7
-       to 150.2 ps, and moves by 27 ps with a 3 ps change of the settled phase. The model's study needs
+       release. Still open: on transistors the aligned start leaves the VCO 5 to 10% slow, tie_pp reads
+       129.2 to 150.03 ps (make aligned), and moves by 27 ps with a 3 ps change of the settled phase. The model's study needs
        the trim and a first period within 100 ps of the steady one for 0 of 144 instants over 150 ps.
      - tests/test_pll.py (synthetic edges inside the band from the first edge, and one edge out) and
        tests/test_post.py (unknown v printed); pll bench at every corner and two instants; make aligned;
@@ -270,7 +270,7 @@ review of the previous landing.
        offset, so e0 is 18.5, 40.2 and 9.2 ps at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after a
        hold. Not in the top level yet (see AS-1).
      - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps); the planted
-       fault retimer_run_clock_phase (RUN on REF2X's fall) must fail release_e0 (1533 ps at typ).
+       fault retimer_run_clock_phase (RUN on REF2X's fall) must fail release_e0 (1296 to 2094 ps over the corners).
    * - AS-3
      - A one-shot trim sized f C1 / (Kvco 16 ns) leaves 0.7 to 3.4% and reads e0, the reset pulse and
        the R1 kick as frequency.

@@ -8,6 +8,14 @@ corners and runs each block's shortest bench there. `make crossings` runs it, ne
 
 ## The run
 
+The run below is of the circuit before the precharge's current was raised and its turn-off kick
+removed, and before the VCO gained its run gate. `make crossings` has not been run on the present
+circuit. Only the precharge bench was rerun at the eight crossings on the present cells (`signoff sim
+signoff/crossings/crossings.toml precharge --corner CORNER`, working files of the landing): every row
+was met, the VCO once precharged between 83.4 MHz (ff_wcs) and 116.4 MHz (hot_low), the charge current
+215 to 320 uA, the idle current 1.17 to 9.58 nA (9.58 nA at ff_wcs, 8.28 nA at hot_low), and the VCO's
+VREF moved by at most 0.45 mV after PRE fell.
+
 `make crossings` (`signoff run signoff/crossings/crossings.toml`) on the files of commit 1486f9b, with
 the doubler, PFD and pump extracted from their layouts and the other blocks on their schematics, ended in
 SIGNOFF PASS: every row below was met at every corner. The pll bench runs with FASTLOCK high, as in CI.

@@ -5,8 +5,9 @@ thistle-lock is a charge-pump PLL on IHP SG13G2 that multiplies a 31.25 MHz refe
 edge, so the PFD compares at 62.5 MHz against the VCO divided by two. The loop crosses over at about
 6 MHz with about 44 degrees of phase margin at typical (hand calculation with the PFD's half-period
 sampling delay). With FASTLOCK high it precharges the loop filter at every rise of EN and locks in
-341 ns at typical (717 ns at the slow corner); with FASTLOCK low it closes from a discharged filter in
-about 1.1 us. The doubler, PFD and divider sit on
+445 ns at typical (685 ns at the slow corner) at the two enable instants that CI runs, where its TIE
+meets 150 ps by a few ps; at other enable instants the TIE is not shown to hold (Fast lock). With
+FASTLOCK low it closes from a discharged filter in about 1.1 us. The doubler, PFD and divider sit on
 the digital rail VDDD, and the pump, VCO and test gate on the analog rail VDDA. A test sequencer
 (rtl/tm_seq.sv) lets a production tester open the loop, force the control voltage and count the VCO.
 
@@ -32,12 +33,13 @@ The logic (rtl/thistle_logic.sv: the sequencer and the fast-lock controller) add
 
 | Pin | Direction | Function |
 |---|---|---|
-| FASTLOCK | in | High: every rise of EN precharges the filter before the loop closes. Low: version 1's loop, which closes from a discharged filter |
+| FASTLOCK | in | High: every rise of EN precharges the filter before the loop closes. Low: version 1's loop, which closes from a discharged filter. Taken while EN is low and held from EN's rise |
 | TM_EN | in | Each rise starts one measurement, latches TM_HI and clears COUNT, DONE and PASS. A fall ends test mode and clears DONE and PASS |
 | TM_HI | in | Low: the tester forces 0.35 V. High: the tester forces 0.75 V |
 | COUNT[7:0] | out | DIV rising edges over 32 reference cycles, saturating at 255 |
 | DONE | out | The count is complete and COUNT and PASS are valid |
 | PASS | out | COUNT at most 51 with TM_HI low (100 MHz), at least 77 with TM_HI high (150 MHz) |
+| ARM | out | Low while EN is low and while the precharge runs, high once it has ended (at once with FASTLOCK low). For the aligned start's retimer, which the top level does not have yet |
 
 ## Modes
 
@@ -71,33 +73,34 @@ A part is good when both measurements pass. COUNT gives the frequency as COUNT /
 Min, typ and max are over the three sign-off corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -20 C,
 wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with VDDD and VDDA equal. The Crossings column
 gives the range over the eight corners of `make crossings` (doc/crossings.md), which split the rails and
-put the passives against the transistors. Source: "extraction" means the doubler, PFD and pump extracted
+put the passives against the transistors. The Crossings column is of the circuit of commit 1486f9b, before the
+precharge's new current and the VCO's run gate, except the precharge rows, which were rerun. Source: "extraction" means the doubler, PFD and pump extracted
 from their layouts (capacitance only) and the filter, VCO, divider and test gate on their schematics with
 estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Crossings | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | Output frequency | locked, REF 31.25 MHz | | 125.0 | | | MHz | |
-| Output frequency error | mean over 0.5 us after lock | 0.027 | 0.027 | 0.028 | 0.020 to 0.028 | % | extraction |
-| Lock time, FASTLOCK high | from EN, to 1% and 150 ps | 341 | 341 | 717 | 341 to 797 | ns | extraction |
-| Lock time, FASTLOCK low | from EN, filter discharged | | 1069 | | not run | ns | extraction, `make sim FASTLOCK=0` at typ only |
-| TIE p-p, FASTLOCK high | 0.5 us after lock, 20 mV 25 MHz ripple on VDDD | 131.6 | 131.6 | 147.5 | 116.9 to 144.2 | ps | extraction |
-| Phase moved in the output period before lock (v) | FASTLOCK high | 18.8 | 21.1 | 21.2 | 19.2 to 68.5 | ps | extraction |
-| TIE p-p of the settled phase | last 0.5 us of the run, same ripple | 4.2 | 4.7 | 9.2 | 4.5 to 10.0 | ps | extraction |
-| VCO frequency | VCTL 0.35 V | 16.4 | 16.4 | 30.3 | under 10 to 82.4 | MHz | schematic VCO |
-| VCO frequency | VCTL 0.75 V | 253.7 | 298.5 | 298.5 | 180.0 to 373.8 | MHz | schematic VCO |
-| VCO gain | at 125 MHz | 586 | 735 | 735 | 582 to 839 | MHz/V | schematic VCO |
-| Lock voltage | | 0.510 | 0.510 | 0.541 | 0.420 to 0.655 | V | schematic VCO |
-| VCO once precharged | VCTL settled after DONE | 93.4 | 107.1 | 107.1 | 87.3 to 116.4 | MHz | schematic precharge and VCO, pump extracted |
-| DONE after EN | precharge | 152 | 190 | 242 | 158 to 241 | ns | same |
-| Precharge idle current | VDDA, PRE low, EN high | 1.3 | 3.1 | 8.8 | 1.3 to 9.5 | nA | schematic precharge |
-| Divider toggle | 1.5 times the VCO at VCTL = VDDA, no error | 469 | 657 | 762 | not run | MHz | schematic divider |
-| Static phase offset | worst of VCTL 0.35, 0.55, 0.75 V | 17.6 | 17.6 | 24.2 | 16.2 to 42.2 | ps | extraction |
-| Static phase offset | 20 mismatch samples at typ, worst | | 46.7 | | | ps | extraction |
+| Output frequency error | mean over 0.5 us after lock | 0.026 | 0.028 | 0.028 | 0.020 to 0.028 | % | extraction |
+| Lock time, FASTLOCK high | from EN, to 1% and 150 ps, EN at 50 ns and 66 ns | 428.5 | 444.6 | 684.6 | 341 to 797 | ns | extraction |
+| Lock time, FASTLOCK low | from EN, filter discharged | | 1053 | | not run | ns | extraction, `make sim FASTLOCK=0` at typ only, commit c4ad6af |
+| TIE p-p, FASTLOCK high | 0.5 us after lock, 20 mV 25 MHz ripple on VDDD, EN at 50 ns and 66 ns | 129.2 | 141.4 | 141.4 | 116.9 to 144.2 | ps | extraction |
+| Phase moved in the output period before lock (v) | FASTLOCK high, EN at 50 ns and 66 ns | 20.4 | 25.5 | 28.8 | 19.2 to 68.5 | ps | extraction |
+| TIE p-p of the settled phase | last 0.5 us of the run, same ripple | 4.4 | 4.5 | 8.4 | 4.5 to 10.0 | ps | extraction |
+| VCO frequency | VCTL 0.35 V | 17.6 | 17.6 | 31.7 | under 10 to 82.4 | MHz | schematic VCO |
+| VCO frequency | VCTL 0.75 V | 240.7 | 295.8 | 295.8 | 180.0 to 373.8 | MHz | schematic VCO |
+| VCO gain | at 125 MHz | 551 | 744 | 744 | 582 to 839 | MHz/V | schematic VCO |
+| Lock voltage | | 0.502 | 0.502 | 0.534 | 0.420 to 0.655 | V | schematic VCO |
+| VCO once precharged | VCTL settled after DONE | 90.7 | 105.4 | 105.4 | 83.4 to 116.4 | MHz | schematic precharge and VCO, pump extracted |
+| DONE after EN | precharge | 77.4 | 93.5 | 131.0 | not run | ns | same |
+| Precharge idle current | VDDA, PRE low, EN high | 1.2 | 2.3 | 9.6 | 1.2 to 9.6 | nA | schematic precharge |
+| Divider toggle | 1.5 times the VCO at VCTL = VDDA, no error | 436 | 628 | 754 | not run | MHz | schematic divider |
+| Static phase offset | worst of VCTL 0.35, 0.55, 0.75 V | 17.3 | 17.3 | 24.2 | 16.2 to 42.2 | ps | extraction |
+| Static phase offset | 20 mismatch samples at typ, worst | | 35.4 | | | ps | extraction |
 | PFD reset pulse | both outputs high, VCTL 0.55 V | 171 | 234 | 355 | 189 to 354 | ps | extraction |
-| Test-mode count error | VCTL_PIN 0.5 V, against the VCO period | 0.13 | 0.13 | 0.50 | not run | counts | extraction, logic by d_cosim |
-| Power | locked, both rails and IBIAS | 0.179 | 0.228 | 0.304 | not run | mW | extraction |
-| REF to CLKOUT delay | locked | 2440 | 2529 | 2601 | not run | ps | extraction |
+| Test-mode count error | VCTL_PIN 0.5 V, against the VCO period | 0.16 | 0.16 | 0.95 | not run | counts | extraction, logic by d_cosim |
+| Power | locked, both rails and IBIAS | 0.180 | 0.228 | 0.306 | not run | mW | extraction |
+| REF to CLKOUT delay | locked | 2391 | 2427 | 2476 | not run | ps | extraction |
 
 Min and max are the least and the greatest of the three corners, so a figure whose typical is the least
 of the three shows the same value twice. The lock time, TIE, frequency error and power come from the pll
@@ -133,33 +136,54 @@ agree with the spo bench's three points within 7.3 ps (29.2 against 21.9 ps at 0
 
 ## Fast lock
 
-With FASTLOCK high, every rise of EN runs the precharge (Modes). The precharge block
-(cells/precharge.spice) charges the filter's C1 node from VDDA through a PMOS current source of 117 to
-158 uA over the corners, switched at VDDA, until a comparator finds VZ at V_PRE. V_PRE is IBVCO into a
-resistor of the same rppd as the VCO's reference, so it follows the VCO's offset over the corners. The
-block then latches its switch off and raises PRE_DONE, which releases the PFD at once. The controller
-(rtl/fast_lock.sv) drops PRE three REFBUF edges later, or after its time-out, and the block then draws
-under 10 nA. The charge switch never conducts with the pump's EN discharge (precharge_overlap, at EN's
-rise and at EN falling during the charge).
+With FASTLOCK high, every rise of EN runs the precharge (Modes). The controller takes FASTLOCK at every
+REFBUF edge while EN is low and holds it from EN's rise on, so a change of the pin during a lock has no
+effect until the next rise of EN. The precharge block (cells/precharge.spice) charges the filter's C1
+node from VDDA through a PMOS current source of 287 uA at typ (220 to 317 uA over the corners, 215 to
+320 uA over the crossings), switched at VDDA, until a comparator finds VZ at V_PRE. The source copies a
+diode that sits behind a replica of the switch, so the switch's drop does not starve it. V_PRE is
+IBVCO into a resistor of the same rppd as the VCO's reference, so it follows the VCO's offset over the
+corners. The block then latches its switch off and raises PRE_DONE, which releases the PFD at once.
+The controller drops PRE three REFBUF edges later, or after its time-out, and the block then draws
+under 10 nA. Its IBVCO copies take their gate from a node of their own, which is joined to IBVCO while
+PRE is high and grounded after, so the turn-off no longer kicks the VCO's bias. The charge switch
+never conducts with the pump's EN discharge (precharge_overlap, at EN's rise and at EN falling during
+the charge).
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Lock time, FASTLOCK high | 341 ns | 717 ns | 493 ns | pll bench, CI run |
-| Lock time, FASTLOCK low | 1069 ns | | | `make sim CORNER=typ FASTLOCK=0` |
-| Relock after test mode, precharge off | 846 ns | | | `make mode-change` |
-| V_PRE, and the VCO once precharged | 0.486 V, 107.1 MHz | 0.472 V, 100.1 MHz | 0.492 V, 93.4 MHz | precharge bench, CI run |
-| DONE after EN | 190 ns | 242 ns | 152 ns | precharge bench, CI run |
-| Lock, model: pll bench's EN instant / worst over 8 EN instants and V_PRE +-20 mV | 378 / 654 ns | 730 / 798 ns | 490 / 554 ns | model bench |
-| Share of those 24 model runs with tie_pp over 150 ps | 12.5% | 4.2% | 8.3% | model bench |
+| Lock time, FASTLOCK high, EN at the bench's instant and 16 ns later | 444.6 / 444.6 ns | 684.6 / 684.6 ns | 428.5 / 428.5 ns | pll bench |
+| tie_pp, the same two instants | 141.4 / 140.8 ps | 136.9 / 135.4 ps | 132.4 / 129.2 ps | pll bench |
+| Lock, model: bench's EN instant / worst over 16 EN instants | 426.2 / 500.2 ns | 682.3 / 682.3 ns | 410.2 / 436.2 ns | model bench |
+| tie_pp, model: worst over 16 EN instants | 147.9 ps | 147.9 ps | 149.5 ps | model bench |
+| Charge current, and the VCO once precharged | 287 uA, 105.4 MHz | 220 uA, 94.4 MHz | 317 uA, 90.7 MHz | precharge bench |
+| DONE after EN | 93.5 ns | 131.0 ns | 77.4 ns | precharge bench |
+| VCO's VREF after PRE falls, precharge alone / pll bench with the pump's pulses | 0.21 / 1.19 mV | 0.40 / 0.48 mV | 0.11 / 0.58 mV | precharge bench, pll bench |
 
-The charge time (about 190 ns at typ) is dead time for the lock, and about half of it. The loop
-without the doubler, precharged the same way, locks in 588 ns at typ on transistors, so the doubler's
-wider loop is what the rest of the lock shows ("Without the doubler"). Over the EN instants the model's
-worst lock at slow comes within 2 ns of the project's 800 ns row, and at the crossing ff_wcs the pll
-bench locks in 797 ns, where the precharge leaves the VCO at 87 MHz (doc/crossings.md). The turn-off
-of the precharge kicks the VCO's bias, so the VCO runs up to 0.5 MHz fast for about 100 ns of the
-lock's tail (doc/fast_lock.md, "Model against transistors"). doc/fast_lock.md holds the study that
-chose the precharge over the gear and set V_PRE.
+The figures at both instants hold there only: tie_pp sits a few ps under 150 ps because the phase
+enters the band on the loop's slow tail, and at fast the edge before the lock edge lies 150.00 ps from
+the settled phase. The specification's tie_pp is therefore not shown to hold at every enable instant.
+The lock misses the project's 600 ns budget at slow. The precharge leaves the VCO at 0.76 to 0.84 of 125
+MHz, and with 300 uA the charge takes 77 to 131 ns instead of 152 to 242 ns, but the longer
+acquisition from the lower start takes most of that back, and the lock at typ is 444.6 ns against 341
+ns before. doc/fast_lock.md holds the studies that chose the precharge over the gear, set V_PRE and
+compared the means of an aligned start.
+
+### Aligned start
+
+The blocks of an aligned start are built and benched but not yet wired into the top level. The VCO's
+stage 6 carries a run switch with a short start kick (input RUN_A), which holds the ring with CK low,
+and the divider has a static reset (input RUN). In the top level both are tied to run. The retimer
+(cells/retimer.spice) is meant to sit between the doubler and the PFD. Once the controller raises ARM
+it releases the PFD on the next fall of REF2X_PFD, 13 to 14 ns ahead of the next REF2X edge, and the
+ring and the divider on that edge. REF2X_PFD is REF2X through a replica of the path from that edge to
+DIV. On the release bench (benches/release.sp, VCTL held at the lock voltage) DIV's first rise comes
+18.5, 40.2 and 9.2 ps after its REF2X_PFD edge at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after
+a hold in which EN fell and rose again. The held ring draws 71, 59 and 90 uA against 100, 81 and 135
+uA running. Its first DIV period after a hold is 409 ps short at typ and 688 ps short at fast, and with
+the VCO released 5 to 10% slow the phase still enters the band on the slow tail (150.03 ps of tie_pp
+at typ with the aligned start in the top level, `make aligned`). The trim that the loop model needs is not
+built (doc/fast_lock.md, "Aligned start").
 
 The divider bench (benches/div2_toggle.sp) first runs the VCO with VCTL at VDDA to find its highest
 frequency (438, 313 and 508 MHz at typ, slow and fast), then drives a second div2 from a pulse source
@@ -352,11 +376,13 @@ PASS with zero DRC errors, an LVS match and its row met. Every block has its sub
 
 | Run | What it gave |
 |---|---|
-| `bash .ci/run` in a fresh clone of commit 160fbd3, empty HOME, 8 cores | exit 0 in 41.4 minutes: the four configurations SIGNOFF PASS, every row and the goal met, five planted faults caught, 140 pytest tests passed. Source of the electrical table, the fast-lock table's CI rows, the loop model's transistor lock times, the logic table and the two curve plots |
+| `bash .ci/run` in a fresh clone of commit c4ad6af, empty HOME, 8 cores | exit 0 in 42.6 minutes: the block configurations SIGNOFF PASS, the project's SIGNOFF OPEN on the pending rows only, six planted faults caught, 174 pytest tests passed. Source of the electrical table (but its Crossings column), the fast-lock table's pll, model and precharge rows, and the README's results |
+| `bash .ci/run` in a fresh clone of commit 160fbd3, empty HOME, 8 cores | exit 0 in 41.4 minutes: the four configurations SIGNOFF PASS, every row and the goal met, five planted faults caught, 140 pytest tests passed. the circuit before the precharge's new current and the VCO's run gate; source of the two curve plots and of the lock plot's model trace |
 | `signoff sim signoff/thistle_lock.toml model --corner CORNER` on the files of commit 160fbd3, typ, slow and fast | the loop model tables and sweeps (the same figures as the CI run's model bench) |
 | `bash .ci/run` in a fresh clone of commit 9ac5b90, empty HOME, 8 cores | exit 0 in 39.6 minutes, the same verdicts and the same figures as the run above |
 | `bash .ci/run` in a fresh clone of commit 52496b1, empty HOME, 8 cores | exit 0 in 36.7 minutes, the same verdicts and the same figures |
-| `make sim CORNER=typ FASTLOCK=0` on the files of commit 1486f9b | version 1's lock time at typ (1069 ns) |
+| `make sim CORNER=typ FASTLOCK=0` on the files of commit c4ad6af | version 1's lock time at typ (1052.6 ns, tie_pp 139.8 ps) |
+| `make sim CORNER=typ FASTLOCK=0` on the files of commit 1486f9b | version 1's lock time at typ before the VCO's run gate (1069 ns) |
 | `make compare-doubler` on the files of commit 1486f9b (transistors), model run on commit 160fbd3 | the comparison without the doubler and the lock plot |
 | `make mode-change` on the files of commit 1486f9b | SIGNOFF PASS, the mode-change table |
 | `make crossings` on the files of commit 1486f9b | SIGNOFF PASS, the Crossings column (doc/crossings.md) |

@@ -17,7 +17,10 @@ All figures in this document are from the loop model, with the ring's start from
 divider's power-up state and the precharge's bias kick on the VCO in it (see "Model against
 transistors"), except where a table says transistors. An earlier version of this study ran the model
 without those three, and chose the fraction and kept the block's charge current on its figures; the
-tables below are from the corrected model, and where they change that choice it is said.
+tables below are from the corrected model, and where they change that choice it is said. The sections
+up to "Where the figures come from" describe the block as it was then, at 117 to 158 uA of charge
+current. The block now charges at 220 to 317 uA without the turn-off kick, and "Aligned start" gives
+its figures.
 
 ## Operating point
 
@@ -709,26 +712,32 @@ the loop model's runs grow from 35 to 43, three at a time instead of two.
 
 ### On transistors
 
-We ran the pll bench with the aligned start in the top level (benches/pll_aligned.sp, `make aligned`)
-at the bench's EN instant and 16 ns later, on working files while the retimer and precharge cells were
-still changing (retimer before its designed offset, precharge at about 240 uA), so the figures below
-show the shape rather than the final circuit. Core extracted, other blocks on their schematics.
+`make aligned` runs the pll bench with the aligned start in the top level (benches/pll_aligned.sp) at
+the three corners, with EN at the bench's 50 ns and 16 ns later. On the files of commit c4ad6af (core
+extracted, other blocks on their schematics) it ended in SIGNOFF FAIL, on tie_pp at typ and on the 600
+ns budget at slow:
 
 | Corner | EN at | Lock | tie_pp | v | Error at release | e0 |
 |---|---|---|---|---|---|---|
-| typ | 50 ns | 445.7 ns | 125.7 ps | 27.2 ps | | |
-| slow | 50 ns | 630.3 ns | 150.2 ps | 1.1 ps | -7.58% | 134 ps |
-| slow | 66 ns | 638.3 ns | 138.8 ps | 24.1 ps | -7.43% | 121 ps |
-| fast | 50 ns | 445.4 ns | 134.0 ps | 33.3 ps | -7.11% | 15 ps |
-| fast | 66 ns | 445.4 ns | 137.2 ps | 26.9 ps | -7.08% | 13 ps |
+| typ | 50 ns | 493.2 ns | 150.03 ps | 28.0 ps | -5.24% | 15.9 ps |
+| typ | 66 ns | 509.2 ns | 129.2 ps | 24.7 ps | -5.19% | 16.2 ps |
+| slow | 50 ns | 661.6 ns | 149.1 ps | 3.9 ps | -9.50% | 37.9 ps |
+| slow | 66 ns | 669.6 ns | 134.4 ps | 22.6 ps | -9.59% | 37.7 ps |
+| fast | 50 ns | 445.0 ns | 145.2 ps | 34.2 ps | -9.49% | 7.0 ps |
+| fast | 66 ns | 445.0 ns | 147.4 ps | 29.6 ps | -9.55% | 7.1 ps |
 
-The release is the same at both instants, but the VCO starts 7% slow, the phase falls behind by up to
-4.4 ns at slow and creeps back on the R1 C1 tail with a time constant of about 110 ns at typ and 130 ns
+The error at release is the VCO's frequency over the four CLKOUT periods after its first. Runs on
+earlier working files (retimer before its designed offset, precharge at about 240 uA) gave the same
+shape, and one of them is used below because its typ run ended at 1.8 us with the settled phase
+resolved finely enough to show the cliff.
+
+The release is the same at both instants, but the VCO starts 5 to 10% slow, the phase falls behind by
+up to 4.4 ns at slow and creeps back on the R1 C1 tail with a time constant of about 110 ns at typ and 130 ns
 at slow. The first edge inside the band then carries almost 150 ps, and tie_pp is that residue plus the
 settled excursion. Such a figure hangs on the settled phase itself: ending the same typ run at 1.3 to
 1.5 us instead of 1.8 us moves the settled phase by 1 to 3 ps and takes tie_pp from 125.7 to 152.9 ps,
-because one more comparison counts as inside the band. At slow the bench's own instant already reads
-150.2 ps. This is AS-1 as the review found it, and the study above says the same (5 of 144 instants
+because one more comparison counts as inside the band (a run on the earlier working files). On commit
+c4ad6af the bench's own instant reads 150.03 ps at typ and 149.1 ps at slow. This is AS-1 as the review found it, and the study above says the same (5 of 144 instants
 over with the corner's fractions). The aligned start therefore stays out of the top level until the
 trim and the ring's first period are built. Its blocks are built and benched: the retimer, stage 6's
 run gate with its start kick and the divider's reset (release bench at every corner, rows release_e0
