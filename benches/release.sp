@@ -86,14 +86,16 @@ let from = ref_n - 3n
 meas tran ref_raw when v(ref2x)=$&vmid rise=1 from=$&from
 meas tran ref_level find v(ref) at=$&ref_raw
 meas tran div2 when v(div)=$&vmid rise=2 from=70n
-meas tran div5 when v(div)=$&vmid rise=5 from=70n
-meas tran div7 when v(div)=$&vmid rise=7 from=70n
+* The steady periods end on the sixth rise, so that a ring a few percent slow under mismatch still
+* gives it before EN falls at 200 ns.
+meas tran div4 when v(div)=$&vmid rise=4 from=70n
+meas tran div6 when v(div)=$&vmid rise=6 from=70n
 
 * VCO supply current, held before edge N and running over the steady periods
 let from = ref_raw - 8n
 let to = ref_raw - 0.5n
 meas tran vco_held avg i(vddv) from=$&from to=$&to
-meas tran vco_running avg i(vddv) from=$&div5 to=$&div7
+meas tran vco_running avg i(vddv) from=$&div4 to=$&div6
 
 * second start
 meas tran div1b when v(div)=$&vmid rise=1 from=$&arm_second
@@ -106,7 +108,7 @@ meas tran ref_level_b find v(ref) at=$&ref_raw_b
 let e0_ps = (div1 - ref_n)*1e12
 let e0_second_ps = (div1b - ref_nb)*1e12
 let first_period_ps = (div2 - div1)*1e12
-let steady_period_ps = (div7 - div5)/2*1e12
+let steady_period_ps = (div6 - div4)/2*1e12
 let first_period_error_ps = first_period_ps - steady_period_ps
 let replica_delay_ps = (ref_n - ref_raw)*1e12
 let pfd_lead_ns = (ref_n - pfd_on)*1e9

@@ -31,14 +31,16 @@ the rest on the schematic.
 
 With FASTLOCK high (the pll bench's setting, and CI's), every rise of EN precharges the loop filter to a
 replica of the VCO's offset before the PFD is released, so the loop no longer slews VCTL up from 0 V:
-it locks in 444.6 ns at typ, against 1069 ns with FASTLOCK low (doc/fast_lock.md, doc/datasheet.md).
-The pll bench runs at two enable instants, EN at 50 ns and 16 ns later, and every pll row holds at
-both. The specification's tie_pp is not shown to hold at every enable instant: at both instants the
-phase enters the 150 ps band on the loop's slow tail, tie_pp sits 9 to 21 ps under 150 ps, and at fast
+it locks in 444.6 ns at typ, against 1052.6 ns with FASTLOCK low (doc/fast_lock.md, doc/datasheet.md).
+The pll bench runs at two enable instants, EN at 50 ns and 16 ns later, and every pll row of the
+specification holds at both; the project's 600 ns budget is missed at slow. The specification's tie_pp
+is not shown to hold at every enable instant: at both instants the phase enters the 150 ps band on the
+loop's slow tail, tie_pp sits 9 to 21 ps under 150 ps, and at fast
 the edge before the lock edge lies 150.00 ps from the settled phase, so a change of the settled phase
 by a fraction of a ps would read 152 ps. The loop model's sweep of 16 instants gives at most 149.5 ps.
 The aligned start that is meant to fix this is built as blocks but not wired in, because on transistors
-it did no better (doc/fast_lock.md, "Aligned start").
+it did no better (tie_pp 129.2 to 150.03 ps, `make aligned`) until the trim is built (doc/fast_lock.md,
+"Aligned start").
 
 The figures come from `bash .ci/run` in a fresh clone of commit c4ad6af (docs since), with an empty
 HOME and nothing beside the clone: the three block configurations ended in SIGNOFF PASS and the

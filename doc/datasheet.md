@@ -180,7 +180,7 @@ ring and the divider on that edge. REF2X_PFD is REF2X through a replica of the p
 DIV. On the release bench (benches/release.sp, VCTL held at the lock voltage) DIV's first rise comes
 18.5, 40.2 and 9.2 ps after its REF2X_PFD edge at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after
 a hold in which EN fell and rose again. The held ring draws 71, 59 and 90 uA against 100, 81 and 135
-uA running. Its first DIV period after a hold is 409 ps short at typ and 688 ps short at fast, and with
+uA running. Its first DIV period is 405 ps short at typ and 688 ps short at fast (47 ps long at slow), and with
 the VCO released 5 to 10% slow the phase still enters the band on the slow tail (150.03 ps of tie_pp
 at typ with the aligned start in the top level, `make aligned`). The trim that the loop model needs is not
 built (doc/fast_lock.md, "Aligned start").
