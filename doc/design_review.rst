@@ -269,7 +269,9 @@ review of the previous landing.
        itself. REF2X_PFD is REF2X through a replica of the path from edge N to DIV, with a designed
        offset, so e0 is 18.5, 40.2 and 9.2 ps at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after a
        hold. Not in the top level yet (see AS-1).
-     - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps); the planted
+     - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps), and over 20
+       mismatch samples at typ (make release-mismatch: 5.7 to 34.3 ps, and 4.0 to 31.9 ps after a
+       hold); the planted
        fault retimer_run_clock_phase (RUN on REF2X's fall) must fail release_e0 (1296 to 2094 ps over the corners).
    * - AS-3
      - A one-shot trim sized f C1 / (Kvco 16 ns) leaves 0.7 to 3.4% and reads e0, the reset pulse and

@@ -42,11 +42,15 @@ The aligned start that is meant to fix this is built as blocks but not wired in,
 it did no better (tie_pp 129.2 to 150.03 ps, `make aligned`) until the trim is built (doc/fast_lock.md,
 "Aligned start").
 
-The figures come from `bash .ci/run` in a fresh clone of commit c4ad6af (docs since), with an empty
+The figures come from `bash .ci/run` in a fresh clone of commit c4ad6af (the release bench's steady window
+and docs since), with an empty
 HOME and nothing beside the clone: the three block configurations ended in SIGNOFF PASS and the
 project's in SIGNOFF OPEN, on the rows in signoff/pending only. 174 pytest tests passed, the rules
 script found no violation, and the six planted faults were caught. It took 42.6 minutes on 8 cores,
-over the 30 minutes that CI aims at (see "CI time" below). Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
+over the 30 minutes that CI aims at (see "CI time" below). A second clean-clone run, on commit 67a2535
+with the release bench's steady periods moved before EN's fall, was started with the 20-sample release
+run beside it for its first 25 minutes; it had not ended when these docs were committed, and its release
+bench at the three corners (`signoff sim`, same commit) gave the e0 figures below unchanged. Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
 -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |
@@ -71,6 +75,7 @@ over the 30 minutes that CI aims at (see "CI time" below). Corners: typ (tt, 1.2
 | Model's worst tie_pp over 16 EN instants (model_tie_worst, own row) | at most 150 ps | 147.9 ps | 147.9 ps | 149.5 ps | model | met, 0.5 ps to spare at fast |
 | DIV's first rise after the aligned start's release, less its REF2X edge (release_e0, own row) | 0 to 50 ps | 18.5 ps | 40.2 ps | 9.2 ps | release bench, core extracted | met |
 | The same after EN fell during a hold (release_e0_second, own row) | 0 to 50 ps | 17.2 ps | 32.7 ps | 9.2 ps | release bench, core extracted | met |
+| The same two over 20 mismatch samples at typ (make release-mismatch, outside CI) | 0 to 50 ps | 5.7 to 34.3 ps, 4.0 to 31.9 ps | | | release bench, core extracted | met |
 | VCO once the precharge has ended (precharge_start, own row) | 80 to 120 MHz | 105.4 MHz | 94.4 MHz | 90.7 MHz | schematic, pump extracted | met |
 | Precharge switch and pump's EN discharge both on (precharge_overlap, own row) | 0 ps | 0 ps | 0 ps | 0 ps | schematic, pump extracted | met |
 | Precharge block's VDDA current with PRE low (precharge_idle, own row) | at most 10 nA | 2.3 nA | 1.2 nA | 9.6 nA | schematic | met, 0.4 nA to spare at fast |

@@ -179,7 +179,8 @@ it releases the PFD on the next fall of REF2X_PFD, 13 to 14 ns ahead of the next
 ring and the divider on that edge. REF2X_PFD is REF2X through a replica of the path from that edge to
 DIV. On the release bench (benches/release.sp, VCTL held at the lock voltage) DIV's first rise comes
 18.5, 40.2 and 9.2 ps after its REF2X_PFD edge at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after
-a hold in which EN fell and rose again. The held ring draws 71, 59 and 90 uA against 100, 81 and 135
+a hold in which EN fell and rose again, and 5.7 to 34.3 ps (4.0 to 31.9 ps after the hold) over 20
+mismatch samples at typ (`make release-mismatch` on commit 67a2535). The held ring draws 71, 59 and 90 uA against 100, 81 and 135
 uA running. Its first DIV period is 405 ps short at typ and 688 ps short at fast (47 ps long at slow), and with
 the VCO released 5 to 10% slow the phase still enters the band on the slow tail (150.03 ps of tie_pp
 at typ with the aligned start in the top level, `make aligned`). The trim that the loop model needs is not

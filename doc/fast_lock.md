@@ -712,6 +712,13 @@ the loop model's runs grow from 35 to 43, three at a time instead of two.
 
 ### On transistors
 
+The release bench over 20 mismatch samples at typ (`make release-mismatch` on commit 67a2535, core
+extracted, retimer, VCO and divider on their schematics) gave e0 of 5.7 to 34.3 ps at the first start
+and 4.0 to 31.9 ps after a hold, none negative. With VCTL held at the nominal lock voltage, the ring's
+first DIV period spread from 12.1 to 22.7 ns over the samples, because mismatch moves the VCO's V-to-I
+offset, so the run gives no first-period shortfall; e0 does not depend on it. The frequency error that
+mismatch leaves at the release, between the precharge's replica and the VCO, was not run.
+
 `make aligned` runs the pll bench with the aligned start in the top level (benches/pll_aligned.sp) at
 the three corners, with EN at the bench's 50 ns and 16 ns later. On the files of commit c4ad6af (core
 extracted, other blocks on their schematics) it ended in SIGNOFF FAIL, on tie_pp at typ and on the 600
