@@ -102,12 +102,12 @@ while k lt 11
   let e3 = a3 + 8n
   alter @vdiv[pwl] = [ 0 0 36n 0 36.05n $&vdd 43.95n $&vdd 44n 0 $&a1 0 $&b1 $&vdd $&c1 $&vdd $&e1 0 $&a2 0 $&b2 $&vdd $&c2 $&vdd $&e2 0 $&a3 0 $&b3 $&vdd $&c3 $&vdd $&e3 0 ]
   alter vtrim dc = $&v_trim
-  tran 100p 130n
-  meas tran q integ i(vmz) from=20n to=130n
+  tran 100p 120n 0 200p
+  meas tran q integ i(vmz) from=20n to=120n
   meas tran v_before find v(vctl) at=55n
-  meas tran v_after find v(vctl) at=130n
-  meas tran i_quiet avg i(vmz) from=100n to=130n
-  meas tran i_vdda avg i(vddat) from=100n to=130n
+  meas tran v_after find v(vctl) at=120n
+  meas tran i_quiet avg i(vmz) from=100n to=120n
+  meas tran i_vdda avg i(vddat) from=100n to=120n
   let dv = v_after - v_before
   set q_$&k = $&q
   set dv_$&k = $&dv
