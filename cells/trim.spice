@@ -202,7 +202,7 @@ xr16 rd wdn VSS VSS sg13_lv_nmos w=1u l=0.13u
 * linear through zero delay. The PMOS VZ switch turns on late in its gate's fall, and alone it left
 * -21 fC for coincident edges at typ. DN's start is therefore held back by two gates (dn_late) and
 * its end stretched by the weak pull-down of gzn, which brings the three corners within -1.5 to
-* +3.7 fC.
+* +3.8 fC.
 xub1 up_b up_q VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 xub0 up_b up_q VSS VSS sg13_lv_nmos w=1u l=0.13u
 xuc1 up_c up_b VDDA VDDA sg13_lv_pmos w=6u l=0.13u
@@ -252,7 +252,7 @@ xcnd nd VSS cap_cmim w=18u l=18u
 
 * source, steered into VZ while UP and into VSS otherwise
 * With TRIM low both dump switches stay on. With them off the idle source node floated up to
-* 1.24 V at fast, and the PMOS VZ switch leaked 11.6 nA into VZ.
+* 1.24 V at fast, and the PMOS VZ switch leaked 11.7 nA into VZ.
 xsrc xp pd VDDA VDDA sg13_lv_pmos w=92u l=0.5u ng=23      $ 23 diode fingers, 275 uA
 xszp VZ gzp xp VDDA sg13_lv_pmos w=48u l=0.13u ng=8    $ wide, keeps 0.37 V on the source at slow
 xsdp VSS gdp xp VDDA sg13_lv_pmos w=24u l=0.13u ng=6    $ half width, so XP sits as high dumping as on VZ

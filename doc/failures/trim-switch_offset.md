@@ -7,5 +7,5 @@ NMOS VZ switch was fast, so every pass gave the sink about 77 ps more than the s
 
 The PMOS VZ gate now has its own 16 um inverter, DN's start is held back by two gates (dn_late into a
 NAND), and DN's end is stretched by a 1 um pull-down on the NMOS VZ gate. Both delays are gates, so
-they follow the corner as the PMOS switch's lag does. The charge for coincident edges is now -0.7,
-+3.7 and -1.5 fC at typ, slow and fast.
+they follow the corner as the PMOS switch's lag does. The charge for coincident edges is now -0.6,
++3.8 and -1.5 fC at typ, slow and fast (commit ce33c48).

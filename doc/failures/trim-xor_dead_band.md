@@ -10,5 +10,5 @@ ate about 80 ps of every pulse. A dead band of 100 ps is 0.3% of frequency, thre
 trim has to reach.
 
 The switches now follow UP and DN themselves, so both conduct through the detector's reset and every
-pass carries a short pulse on both. The charge is then linear through zero delay. At typ it is
-within 2.3 fC of the fitted line at 100 ps either way, and 0.7 fC at zero delay.
+pass carries a short pulse on both. The charge is then linear through zero delay. At typ (commit
+ce33c48) it is within 1.9 fC of the fitted line at 100 ps either way, and -0.6 fC at zero delay.
