@@ -117,7 +117,7 @@ aligned-study: all
 	  signoff sim signoff/thistle_lock.toml model --corner $$corner --out $(STUDY)/model-$$corner; \
 	done
 	$(PYTHON) -m measure.fast_lock_study $(STUDY)/model-typ $(STUDY)/model-slow $(STUDY)/model-fast \
-	    --work $(STUDY)/work --tables aligned --means start,aligned,trim,damping,period,own \
+	    --work $(STUDY)/work --tables aligned --means start,aligned,trim,damping,period,own,passes \
 	    --release $(STUDY)/model-typ $(STUDY)/model-slow $(STUDY)/model-fast
 
 clean:

@@ -227,6 +227,10 @@ class Mean:
     trim_k: int = 1
     trim_skip: int = 0
     trim_kvco: float = None
+    trim_band_pct: float = TRIM_BAND_PCT
+    trim_passes: int = TRIM_PASSES
+    pass_falls: int = 0
+    arm_edges: int = 0
     damping: tuple = None
     damping_held: bool = True
 
@@ -239,7 +243,10 @@ class Mean:
             parts.append(f"e{self.e0_ns * 1e3:.1f}s{self.short_ns * 1e3:.0f}")
         if self.trim:
             parts.append(f"t{self.trim}k{self.trim_k}" + (f"s{self.trim_skip}" if self.trim_skip else "")
-                         + (f"v{self.trim_kvco / 1e6:.0f}" if self.trim_kvco else ""))
+                         + (f"v{self.trim_kvco / 1e6:.0f}" if self.trim_kvco else "")
+                         + (f"b{self.trim_band_pct:g}p{self.trim_passes}"
+                            if (self.trim_band_pct, self.trim_passes) != (TRIM_BAND_PCT, TRIM_PASSES) else "")
+                         + (f"f{self.pass_falls}a{self.arm_edges}" if self.pass_falls else ""))
         if self.damping:
             parts.append(f"d{self.damping[0]:g}r{self.damping[1]:g}" + ("h" if self.damping_held else "e"))
         return "_".join(parts)
@@ -267,8 +274,10 @@ def mean_plusargs(mean, corner, fraction, reference):
         if mean.e0_ns is None and not mean.own_release:
             raise MeasureError(f"{mean.label}: the trim needs the aligned start")
         current = trim_current(reference, mean.trim_k, mean.trim_kvco)
-        options.update(model_bench.trim_plusargs(mean.trim, current, mean.trim_k, TRIM_BAND_PCT, TRIM_PASSES,
-                                                 mean.trim_skip))
+        options.update(model_bench.trim_plusargs(mean.trim, current, mean.trim_k, mean.trim_band_pct,
+                                                 mean.trim_passes, mean.trim_skip))
+        if mean.pass_falls:
+            options.update(pass_falls=mean.pass_falls, arm_edges=mean.arm_edges)
     if mean.damping:
         options.update(gear_k=mean.damping[0], gear_r1=mean.damping[1], gear_end=0 if mean.damping_held else 1)
     return options
@@ -436,6 +445,15 @@ E0_HOLD_NS = -0.0057
 RING_SHORT_NS = 0.388
 DAMPING = [(0.5, 1.0), (0.35, 1.41)]
 SHORTS_NS = [0.0, 0.05, 0.1]
+# Release sequences of the passes: the model's own (the next REF2X fall after DONE, and after each
+# pass), the controller as written (the first release armed at the fourth REF rise after DONE, the ring
+# held from REF2X rise N+4 to N+6), and a controller that arms at DONE itself and holds the ring from
+# N+4 to N+5.
+TIMINGS = {"model": ("", 0, 0), "controller": (", the controller's pass", 3, 4),
+           "short": (", passes of five periods from DONE", 2, 0)}
+PASSES_CASES = [(4, 0.05, "model"), (3, 0.05, "model"), (4, 0.1, "model"), (3, 0.05, "controller"),
+                (4, 0.05, "controller"), (3, 0.0, "controller"), (4, 0.0, "controller"), (4, 0.1, "controller"),
+                (4, 0.05, "short"), (3, 0.05, "short"), (4, 0.1, "short")]
 
 
 def aligned_means(groups):
@@ -467,6 +485,14 @@ def aligned_means(groups):
         means += [Mean("(a)+(b), the corner's own release", current=LARGE_CURRENT, own_release=True),
                   Mean("(a)+(b)+(c) difference, first skipped, the corner's own release", current=LARGE_CURRENT,
                        own_release=True, trim=1, trim_skip=1)]
+    # The trim as built: the pulse two comparisons after each release, a fixed number of passes
+    # with no band, the block's own charge current, and the release sequence of the model itself or
+    # of a controller.
+    if "passes" in groups:
+        means += [Mean(f"(b)+(c) k = 2, {passes} passes, first period {short * 1e3:.0f} ps short{TIMINGS[timing][0]}",
+                       e0_ns=E0_FIRST_NS, short_ns=short, trim=2, trim_k=2, trim_band_pct=0.0, trim_passes=passes,
+                       pass_falls=TIMINGS[timing][1], arm_edges=TIMINGS[timing][2])
+                  for passes, short, timing in PASSES_CASES]
     if "damping" in groups:
         for icp, r1 in DAMPING:
             means.append(Mean(f"(d) Icp {icp:g} x, R1 {r1:g} x", damping=(icp, r1)))
@@ -498,7 +524,7 @@ def main():
     parser.add_argument("--current", type=float, help="charge current (uA) in place of the block's")
     parser.add_argument("--tables", default="margins,plateau,offsets,aids")
     parser.add_argument("--means", default="start,aligned,trim,damping,period",
-                        help="groups of the aligned start's means: start, aligned, trim, damping, period, own")
+                        help="groups of the aligned start's means: start, aligned, trim, damping, period, own, passes")
     parser.add_argument("--reuse", action="store_true", help="read the edges of runs already in --work")
     parser.add_argument("--no-kick", action="store_true", help="run without the precharge's bias kick")
     parser.add_argument("--release", nargs="+", default=[],

@@ -22,7 +22,7 @@ module aligned_start #(
     output logic ring_run
 );
 
-    int  aligned;
+    int  aligned, pass_falls, arm_edges;
     real e0, run_delay, ring_first, edge_n, last_ref, previous_ref;
 
     // E0 is DIV's first rise less edge N at the PFD's inputs. A block simulation can give it
@@ -30,6 +30,8 @@ module aligned_start #(
     // its first CK rise, to which the divider's clock-to-output adds.
     initial begin
         if (!$value$plusargs("aligned=%d", aligned)) aligned = 0;
+        if (!$value$plusargs("pass_falls=%d", pass_falls)) pass_falls = 0;
+        if (!$value$plusargs("arm_edges=%d", arm_edges)) arm_edges = 0;
         if (!$value$plusargs("run_delay_ns=%f", run_delay)) run_delay = 0.0;
         if (!$value$plusargs("e0_ns=%f", e0)) begin
             if ($value$plusargs("ring_first_ns=%f", ring_first))
@@ -76,14 +78,22 @@ module aligned_start #(
     always @(posedge en)
         if (gated) hold_all();
 
+    // The controller arms the first release at the fourth REF rise after DONE: two synchroniser
+    // flops, its own, then a cycle with the ring still held.
     always @(negedge hold) begin : first_release
-        if (gated && en) release_on_edge_n();
+        if (gated && en) begin
+            repeat (arm_edges) @(posedge ref_in);
+            release_on_edge_n();
+        end
     end
 
+    // The controller holds the ring a whole REFBUF cycle between passes, so its next release can
+    // wait PASS_FALLS REF2X falls more than the model's own sequence needs.
     always @(posedge again) begin : next_release
         if (gated && en) begin
             disable first_release;
             hold_all();
+            repeat (pass_falls) @(negedge ref2x);
             release_on_edge_n();
         end
     end

@@ -47,10 +47,22 @@ def test_a_run_without_tables_fails(tmp_path):
 
 
 def test_every_mean_has_its_own_tag():
-    means = fast_lock_study.aligned_means(["start", "aligned", "trim", "damping", "period", "own"])
+    means = fast_lock_study.aligned_means(["start", "aligned", "trim", "damping", "period", "own", "passes"])
     tags = [mean.tag for mean in means]
     assert len(set(tags)) == len(tags)
     assert len({mean.label for mean in means}) == len(means)
+
+
+def test_passes_as_the_controller_runs_them():
+    corner = SimpleNamespace(precharge_at=lambda fraction: {"v_pre": 0.43, "i_pre": 290e-6, "t_start_ns": 8.0,
+                                                            "t_release_ns": 1.0})
+    reference = SimpleNamespace(vco=[(0.4, 65e6), (0.6, 185e6)], model=SimpleNamespace(params={"C1": 49e-12}))
+    means = [mean for mean in fast_lock_study.aligned_means(["passes"]) if mean.pass_falls]
+    assert means
+    options = fast_lock_study.mean_plusargs(means[0], corner, None, reference)
+    assert (options["trim"], options["trim_k"], options["trim_band_pct"], options["pass_falls"], options["arm_edges"]) \
+        == (2, 2, 0.0, 3, 4)
+    assert options["trim_passes"] == means[0].trim_passes
 
 
 def test_trim_current_is_f_c1_over_kvco_16_ns_k():
