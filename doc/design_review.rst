@@ -235,8 +235,8 @@ read by one reviewer with a behavioural doubled loop. Five faults were shown, an
 other enable instants showed a sixth. The retimer, the ring's gated stage and the divider's reset are
 built and benched. The loop model's study and the pll bench with the aligned start in the top level
 (doc/fast_lock.md, "Aligned start") show that those alone leave tie_pp on the slow tail at 150 ps, so
-the aligned start has not joined the top level, and the trim is not built. R7 to R10 come from the
-review of the previous landing.
+the aligned start has not joined the top level. The trim is built as a block, but the held ring's
+first period keeps it out of the top level too. R7 to R10 come from the review of the previous landing.
 
 .. list-table::
    :header-rows: 1
@@ -279,8 +279,17 @@ review of the previous landing.
      - risks the trim's band
      - Studied in the model (model/trim.sv): the difference of the second and third pulses after each
        aligned start, bipolar, two to six passes, leaves at most 0.14%. The first pulse must be passed
-       over, because it holds the ring's short first period. Not built in transistors, so no trim bench.
-     - make aligned-study (doc/fast_lock.md, "The means compared"); tests/test_loop_model.py.
+       over, because it holds the ring's short first period. Built as a block in the form that needs
+       no stored pulse: cells/trim.spice reads the pulse at the second comparison after each start in
+       its own windowed detector and steers about 275 uA into or out of C1, linear through zero (no
+       UP xor DN dead band); in the model, four such passes as the controller would run them keep 0 of
+       144 instants over 150 ps with the first period 50 ps short (94.3 ps worst) and 48 over with
+       100 ps, and lock in 448 to 506 ns if the passes are armed at DONE. Still open: a pass removes only 0.61 to 0.64 of the error at slow (trim_gain rows
+       pending), and neither the block nor the controller's passes are in the top level until the
+       first period is within about 50 ps.
+     - trim bench at every corner (rows trim_gain_up, trim_gain_dn, trim_offset, trim_outside,
+       trim_idle); make aligned-study (doc/fast_lock.md, "The means compared" and "Trim passes in the
+       loop model"); tests/test_loop_model.py and tests/test_fast_lock_study.py.
    * - AS-4
      - A TSPC divider keeps no state across EN's fall, so after EN falls in the middle of the aid DIV
        rises on the first or the second CK edge after release, and e0 is off by 8 to 9 ns.

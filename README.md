@@ -37,10 +37,15 @@ specification holds at both; the project's 600 ns budget is missed at slow. The 
 is not shown to hold at every enable instant: at both instants the phase enters the 150 ps band on the
 loop's slow tail, tie_pp sits 9 to 21 ps under 150 ps, and at fast
 the edge before the lock edge lies 150.00 ps from the settled phase, so a change of the settled phase
-by a fraction of a ps would read 152 ps. The loop model's sweep of 16 instants gives at most 149.5 ps.
+by a fraction of a ps would read 152 ps. The loop model's sweep of 16 instants gives at most 149.5 ps. At the crossings (`make crossings` on
+commit b97f254, outside CI) the specification's tie_pp is missed at ff_cold_bcs with 198.3 ps: there
+the precharge leaves the VCO at 0.91 of 125 MHz, the phase enters the band fast and swings through it
+(doc/crossings.md), and the row stands in signoff/pending.
 The aligned start that is meant to fix this is built as blocks but not wired in, because on transistors
-it did no better (tie_pp 129.2 to 150.03 ps, `make aligned`) until the trim is built (doc/fast_lock.md,
-"Aligned start").
+it did no better (tie_pp 129.2 to 150.03 ps, `make aligned`). The trim that it needs is now built as a
+block (cells/trim.spice, trim bench), but the loop model shows that a trimmed release holds tie_pp only
+with the held ring's first DIV period within about 50 ps of its steady one, and the ring's is 405 ps
+short at typ and 688 ps at fast (doc/fast_lock.md, "Trim passes in the loop model").
 
 The figures come from `bash .ci/run` in a fresh clone of commit c4ad6af (the release bench's steady window
 and docs since), with an empty
@@ -76,6 +81,10 @@ bench at the three corners (`signoff sim`, same commit) gave the e0 figures belo
 | DIV's first rise after the aligned start's release, less its REF2X edge (release_e0, own row) | 0 to 50 ps | 18.5 ps | 40.2 ps | 9.2 ps | release bench, core extracted | met |
 | The same after EN fell during a hold (release_e0_second, own row) | 0 to 50 ps | 17.2 ps | 32.7 ps | 9.2 ps | release bench, core extracted | met |
 | The same two over 20 mismatch samples at typ (make release-mismatch, outside CI) | 0 to 50 ps | 5.7 to 34.3 ps, 4.0 to 31.9 ps | | | release bench, core extracted | met |
+| Share of the frequency error one trim pass removes, DIV late / early (trim_gain_up, trim_gain_dn, own rows) | 0.7 to 1.3 | 1.000 / 1.005 | 0.635 / 0.613 | 1.035 / 1.074 | trim bench, schematic | missed at slow, pending |
+| Trim charge with edge N+2 and DIV's third rise coincident (trim_offset, own row) | within 5 fC | -0.63 fC | +3.80 fC | -1.49 fC | trim bench, schematic | met |
+| Trim charge from a pulse pair outside its window (trim_outside, own row) | within 1 fC | 0.19 fC | 0.55 fC | 0.11 fC | trim bench, schematic | met |
+| Trim current into the filter with TRIM low (trim_idle, own row) | within 10 nA | 0.013 nA | 0.002 nA | 0.31 nA | trim bench, schematic | met |
 | VCO once the precharge has ended (precharge_start, own row) | 80 to 120 MHz | 105.4 MHz | 94.4 MHz | 90.7 MHz | schematic, pump extracted | met |
 | Precharge switch and pump's EN discharge both on (precharge_overlap, own row) | 0 ps | 0 ps | 0 ps | 0 ps | schematic, pump extracted | met |
 | Precharge block's VDDA current with PRE low (precharge_idle, own row) | at most 10 nA | 2.3 nA | 1.2 nA | 9.6 nA | schematic | met, 0.4 nA to spare at fast |
@@ -99,10 +108,12 @@ pump's four up-source units left out fails model_pump_match (30.1 to 34.2%), 77 
 at TM_HI high fails logic_bench, a fast-lock time-out that never ends the aid fails logic_bench (12
 failures), a precharge replica resistor drawn too long fails precharge_start (159.9 to 198.3 MHz), a
 retimer whose run flip-flop takes its clock phases the wrong way round fails release_e0 (1296 to 2094
-ps), and a dropped via in the doubler fails the doubler's LVS. signoff/pending holds the three rows
-missed at slow (the 600 ns budget at both instants and the model's worst lock over 16 instants) and
-three parts not built or not yet wired: the aligned start in the top level, the trim, and a held ring
-whose first period matches its steady one.
+ps), and a dropped via in the doubler fails the doubler's LVS. signoff/pending holds the five rows
+missed at slow (the 600 ns budget at both instants, the model's worst lock over 16 instants, and the
+trim's gain on DIV late and early), three rows of the crossings run (tie_pp at ff_cold_bcs, and the
+release bench's e0 rows, void at ff_wcs), and three parts not built or not yet wired: the aligned start
+in the top level, the trim in the top level with the controller's passes, and a held ring whose first
+period matches its steady one.
 
 FASTLOCK low is version 1's loop. `make sim CORNER=typ FASTLOCK=0` on the files of commit c4ad6af gave
 lock 1052.6 ns, tie_pp 139.8 ps, v 26.5 ps, power 0.228 mW (1069 ns on commit 1486f9b, before the VCO's

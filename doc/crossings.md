@@ -6,15 +6,48 @@ worse for a block: the VCO's offset follows rppd, so passives against transistor
 and the rail split moves the static phase offset. signoff/crossings/crossings.toml holds those cases as
 corners and runs each block's shortest bench there. `make crossings` runs it, never CI.
 
-## The run
+## The run on the present circuit
 
-The run below is of the circuit before the precharge's current was raised and its turn-off kick
-removed, and before the VCO gained its run gate. `make crossings` has not been run on the present
-circuit. Only the precharge bench was rerun at the eight crossings on the present cells (`signoff sim
-signoff/crossings/crossings.toml precharge --corner CORNER`, working files of the landing): every row
-was met, the VCO once precharged between 83.4 MHz (ff_wcs) and 116.4 MHz (hot_low), the charge current
-215 to 320 uA, the idle current 1.17 to 9.58 nA (9.58 nA at ff_wcs, 8.28 nA at hot_low), and the VCO's
-VREF moved by at most 0.45 mV after PRE fell.
+`make crossings` (`signoff run signoff/crossings/crossings.toml -j 5`) on the files of commit b97f254
+(top level as version 2 starts, precharge at about 300 uA, VCO with its run gate tied to run; doubler,
+PFD and pump extracted, the other blocks on their schematics), with the release bench added, ended in
+SIGNOFF FAIL. The specification's tie_pp is missed at ff_cold_bcs, and the release bench gave no steady
+period at ff_wcs. It took 39 minutes beside two other runs.
+
+| Figure (limit) | typ | cold_vdda_high | cold_vddd_high | hot_low | ss_bcs | ff_wcs | ss_hot_wcs | ff_cold_bcs |
+|---|---|---|---|---|---|---|---|---|
+| f(0.35 V), MHz (at most 87) | 17.6 | under 10 | 31.7 | 51.1 | 83.3 | under 10 | under 10 | 48.2 |
+| f(0.75 V), MHz (at least 172) | 295.8 | 237.3 | 240.4 | 355.6 | 298.2 | 187.1 | 234.3 | 364.0 |
+| Static phase offset, worst, ps (at most 150) | 17.3 | 28.1 | 16.4 | 39.6 | 16.8 | 39.6 | 42.1 | 20.0 |
+| Doubler rise and fall path skew, ps (at most 40) | 3.4 | 7.1 | 1.2 | 12.5 | 7.1 | 11.1 | 5.4 | 8.1 |
+| Precharge: VCO once charged, MHz (80 to 120) | 105.4 | 95.3 | 94.7 | 116.4 | 111.0 | 83.4 | 100.1 | 113.6 |
+| Precharge: VDDA current with PRE low, nA (at most 10) | 2.3 | 1.3 | 1.2 | 8.3 | 1.2 | 9.6 | 3.0 | 2.3 |
+| Output frequency error after lock, % (at most 0.1) | 0.028 | 0.027 | 0.028 | 0.029 | 0.030 | 0.026 | 0.027 | 0.031 |
+| Lock time, FASTLOCK high, ns (at most 800, own row) | 444.6 | 604.6 | 636.5 | 396.6 | 284.6 | 700.5 | 604.6 | 188.3 |
+| TIE p-p after lock, ps (at most 150) | 141.4 | 135.7 | 142.0 | 148.6 | 146.3 | 130.4 | 132.7 | **198.3** |
+| Residue at lock, ps | 138.9 | 134.5 | 145.1 | 141.0 | 144.4 | 131.5 | 134.4 | -148.0 |
+| v, phase moved in the period before lock, ps | 25.5 | 21.5 | 19.0 | 26.5 | 53.5 | 20.6 | 18.6 | 49.1 |
+| VCO's frequency error at the PFD's release, % | 7.2 | 4.9 | -3.4 | -15.0 | 5.1 | -3.6 | 6.5 | 17.8 |
+| Release bench: e0, first start / after a hold, ps (0 to 50) | 18.5 / 17.2 | 26.8 / 23.2 | 31.4 / 24.2 | 16.1 / 15.8 | 37.0 / 28.4 | 9.7 / 9.6, no steady period | 17.8 / 16.6 | 20.5 / 18.4 |
+| Release bench: first DIV period against the steady one, ps | -404.8 | +40.8 | +48.7 | -391.4 | -55.0 | none | -201.8 | -245.6 |
+| Test gate on-resistance, Ohm (at most 1000) | 214 | 200 | 581 | 198 | 581 | 123 | 200 | 220 |
+| Test gate off leakage, nA (at most 1) | 0.025 | 0.006 | 0.003 | 0.37 | 0.003 | 0.53 | 0.31 | 0.047 |
+
+At ff_cold_bcs the loop is on its fast dynamics, as the third review found at other enable instants at
+typ: the precharge leaves the VCO near 125 MHz (113.6 MHz, fraction 0.91), the first pulses close most
+of the error, the phase enters the band from above with v of 49 ps and the lock comes at 188 ns, and
+the phase then swings 198 ps p-p in the window (residue -148 ps). The version 2 start has no margin
+against this, and its fix is the aligned, trimmed start, which waits on the held ring's first period.
+The row stands in signoff/pending. The frequency error at the PFD's release is over the four CLKOUT
+periods before it, with the ring already running, and is positive where the precharge's turn-off and
+VCTL's settling leave the ring above its final frequency at that moment.
+
+The release bench holds VCTL at the typ, slow or fast lock voltage chosen by VDDA alone. At ff_wcs that
+is 0.534 V against the crossing's 0.655 V, so the ring ran too slowly for six DIV rises before EN fell
+at 200 ns, and the steady period and the figures resting on it were void; e0 itself was measured
+(9.7 and 9.6 ps). The bench has no way to take a crossing's own lock voltage yet.
+
+## The earlier run
 
 `make crossings` (`signoff run signoff/crossings/crossings.toml`) on the files of commit 1486f9b, with
 the doubler, PFD and pump extracted from their layouts and the other blocks on their schematics, ended in
@@ -63,7 +96,7 @@ plan's budgets.
 passives, so cold_vdda_high and ss_bcs give it the same case, and the test gate sees the same case at
 cold_vddd_high and ss_bcs.
 
-## What the run shows
+## What the earlier run showed
 
 - The lock with FASTLOCK high meets the project's 800 ns row at every crossing, but by only 3.4 ns at
   ff_wcs (796.6 ns) and 35 ns at ss_hot_wcs. Both have wcs passives, where the VCO's lock voltage is

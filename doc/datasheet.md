@@ -183,8 +183,26 @@ a hold in which EN fell and rose again, and 5.7 to 34.3 ps (4.0 to 31.9 ps after
 mismatch samples at typ (`make release-mismatch` on commit 67a2535). The held ring draws 71, 59 and 90 uA against 100, 81 and 135
 uA running. Its first DIV period is 405 ps short at typ and 688 ps short at fast (47 ps long at slow), and with
 the VCO released 5 to 10% slow the phase still enters the band on the slow tail (150.03 ps of tie_pp
-at typ with the aligned start in the top level, `make aligned`). The trim that the loop model needs is not
-built (doc/fast_lock.md, "Aligned start").
+at typ with the aligned start in the top level, `make aligned`).
+
+The trim block (cells/trim.spice) is built and benched but not wired in either. After each aligned
+start it compares REF2X rise N+2 with DIV's third rise in a window of one REF2X period, with a detector
+of its own, and steers about 275 uA into or out of VZ for the width of that pulse, enough to remove the
+error that the pulse measures at typ's Kvco in one pass. Its pins are REF2X_PFD, DIV and EN_PFD from the
+retimer's side, TRIM (high while the controller runs its passes), IBVCO and VZ.
+
+| Trim figure | typ | slow | fast | Source |
+|---|---|---|---|---|
+| Share of the error one pass removes, DIV late / early | 1.000 / 1.005 | 0.635 / 0.613 | 1.035 / 1.074 | trim bench |
+| Charge with the edges coincident | -0.63 fC | +3.80 fC | -1.49 fC | trim bench |
+| Current into VZ with TRIM low | 0.013 nA | 0.002 nA | 0.31 nA | trim bench |
+| VDDA current with TRIM high / low | 608 uA / 8.6 nA | 545 uA / 0.19 nA | 659 uA / 471 nA | trim bench |
+
+At slow a pass removes only 0.61 to 0.64 of the error, because the block's current is a copy of the
+pump's fixed bias while Kvco there is 25% lower. In the loop model, four passes as the controller would
+run them keep tie_pp within 150 ps at every enable instant only if the held ring's first DIV period is
+within about 50 ps of its steady one (doc/fast_lock.md, "Trim passes in the loop model"), so the trim,
+the controller's passes and the aligned start join the top level together once the first period is.
 
 The divider bench (benches/div2_toggle.sp) first runs the VCO with VCTL at VDDA to find its highest
 frequency (438, 313 and 508 MHz at typ, slow and fast), then drives a second div2 from a pulse source

@@ -772,6 +772,85 @@ instants at every corner, by a few ps that the measurement's own resolution can 
 VREF in the 300 ns after PRE falls, pump pulses included (R7; the precharge bench alone gives 0.21,
 0.40 and 0.11 mV).
 
+### Trim block
+
+The trim is built as a block (cells/trim.spice) in the form that needs no memory of a pulse: after
+each aligned start it reads the pulse at the second comparison, edge N+2 against DIV's third rise d2,
+whose width is e0 plus 32 ns times the VCO's frequency error, and turns it into charge on C1. A counter
+on REF2X_PFD's falls opens a window from the second fall after EN_PFD's rise to the third, once per
+EN_PFD high, and a second counter on DIV's falls keeps the DIV side shut until d1 has fallen, so that a
+VCO a third slow does not put d1 in the window. The block's own small TSPC detector is held reset
+outside the window. UP and DN steer a source and a sink of about 275 uA (23 fingers, from a 20 uA copy
+of IBVCO) between VZ and a dump path, and both conduct through the detector's reset, so the charge is
+linear through zero. With the switches on UP xor DN instead, a 100 ps offset of DIV gave no charge at
+all at typ (doc/failures/trim-xor_dead_band.md). The current is sized so that one pass removes the
+error at typ's Kvco over C1 and C2 together (52.2 pF, measured).
+
+| Figure (trim bench) | typ | slow | fast | Row |
+|---|---|---|---|---|
+| Share of the error one pass removes, DIV late / early | 1.000 / 1.005 | 0.635 / 0.613 | 1.035 / 1.074 | trim_gain_up, trim_gain_dn: 0.7 to 1.3 |
+| Current on UP / DN | 275.9 / 277.3 uA | 257.3 / 248.4 uA | 286.5 / 297.5 uA | |
+| Charge with N+2 and d2 coincident | -0.63 fC | +3.80 fC | -1.49 fC | trim_offset: within 5 fC |
+| Charge from a pulse pair at N+1 and N+3 | 0.19 fC | 0.55 fC | 0.11 fC | trim_outside: within 1 fC |
+| Current into VZ with TRIM low | 0.013 nA | 0.002 nA | 0.31 nA | trim_idle: within 10 nA |
+| VDDA current with TRIM high / low | 608 uA / 8.6 nA | 545 uA / 0.19 nA | 659 uA / 471 nA | |
+
+The rows need 0.7 to 1.3 because four passes bring a release 25% slow within 0.2% only if each leaves
+at most 30% of the error. At slow a pass removes 0.61 to 0.64 of it: IBVCO is the pump's copy of the
+fixed 10 uA bias, so the current stays within -7% to +8% over the corners, while Kvco is 25% lower at
+slow (555.7 against 739.2 MHz/V, vco bench) and the filter 10% larger. The two trim_gain rows are
+therefore missed at slow and stand in signoff/pending. A bias that follows 1/Kvco is not in the block.
+
+### Trim passes in the loop model
+
+The passes were modelled with the block's form: the model's trim (model/trim.sv, form 2 with k = 2)
+charges C1 at the second comparison after each release, with no band, and the last release closes the
+loop. Two release sequences were compared (plusargs arm_edges and pass_falls of
+model/aligned_start.sv). The controller as written for the block arms the first release at the fourth
+REF rise after DONE (two synchroniser flops, its own, then a cycle with the ring held) and holds ARM
+high for two REFBUF cycles and low for one, so the ring stands from REF2X rise N+4 to N+6. The shorter
+sequence arms at DONE itself and holds the ring from N+4 to N+5, which needs ARM on both REFBUF
+edges. The study's group `passes` gives, over 16 EN instants at the corners' own precharge fractions
+and at 0.70 and 0.93, with typ's e0 of 21 ps and a trim current sized on typ:
+
+| Means | Error at release | tie_pp, worst | Instants over 150 ps | Lock, worst at typ / slow / fast |
+|---|---|---|---|---|
+| Controller as written, four passes, first period as the steady one | -0.11 to +0.08% | 42.8 ps | 0 of 144 | 640 / 684 / 626 ns |
+| Controller as written, four passes, first period 50 ps short | -0.26 to -0.08% | 94.3 ps | 0 of 144 | 640 / 684 / 626 ns |
+| Controller as written, four passes, first period 100 ps short | -0.41 to -0.23% | 178.6 ps | 48 of 144 | 640 / 684 / 626 ns |
+| Controller as written, three passes, first period 50 ps short | -0.57 to -0.00% | 142.6 ps | 0 of 144 | 544 / 668 / 530 ns |
+| From DONE, five-period passes, four passes, first period 50 ps short | -0.26 to -0.08% | 93.1 ps | 0 of 144 | 462 / 506 / 448 ns |
+| From DONE, five-period passes, three passes, first period 50 ps short | -0.55 to +0.02% | 147.6 ps | 0 of 144 | 382 / 504 / 368 ns |
+| From DONE, five-period passes, four passes, first period 100 ps short | -0.41 to -0.24% | 177.6 ps | 48 of 144 | 462 / 506 / 448 ns |
+
+With the first DIV period 50 ps short, four passes keep the trimmed release inside the band from its
+first edge at every instant, 57 ps inside the limit. Three passes leave slow 0.4 to 0.57% slow and
+reach 147.6 ps. A shortfall of 100 ps puts 48 of the 144 instants over 150 ps, because the short
+first period is a phase step of its own size when the loop closes. The controller as written locks in
+626 to 684 ns, over the 600 ns budget at every corner; armed at DONE and with five-period passes the
+same four passes lock in 448 to 506 ns. The VCO's held start gives 405 ps at typ and 688 ps at fast
+(release bench), so the trim cannot join the top level until the first period is within about 50 ps
+at every corner. doc/failures/vco-first_lap_bias.md splits that error into the starving bias's
+channel charge (-402, -219 and -454 ps at typ, slow and fast) and the start kick (+85, +144 and +72 ps
+once the bias is right), and records the changes tried: the closest gave +61, +156 and -144 ps but
+moved e0 to 130 ps at slow, past its 50 ps row, because the retimer's gate-only replica cannot copy a
+first CK edge that waits for the ring's own current.
+
+The controller's passes as written (four passes after the precharge, TRIM high and the loop held
+open through them) passed the logic bench (1490 checks) and the flow, but they are not in rtl/.
+In the top level as wired, which starts as version 2 does, they hold the loop open for 13 REFBUF cycles
+with no trim to use them: the pll bench at typ then locked in 1004.6 ns at both instants and gave
+tie_pp of 151.7 ps at EN 66 ns (working files with the passes in rtl/, core extracted).
+
+The whole chain was run once on transistors: the pll bench with the aligned start in the top level
+(benches/pll_aligned.sp), the trim block wired to REF2X_PFD, DIV, EN_PFD, IBVCO and VZ, and the
+controller's four passes in the logic (typ, EN at 50 ns, core extracted, the rest on schematics;
+working files over commit 03db2f7). The passes took the release from -16% to -1.24%, which is the
+first period's 405 ps shortfall read as frequency at the second comparison (405 ps over 32 ns), as the
+model predicts. The phase then entered the band on the slow tail again: lock 733.2 ns, tie_pp 135.6
+ps, v 28.9 ps, residue 132.9 ps, e0 15.3 ps, and a 2.3 mV excursion of the VCO's bias after the
+release. The run took about 31 minutes of CPU, three times the pll bench's.
+
 ### Where these figures come from
 
 Two sets of working files over commit 9e5da3b were used, because the VCO, retimer and precharge cells
@@ -790,3 +869,12 @@ were made with
 
 `make aligned-study` runs the model bench at the three corners and then the same study on those
 runs, block parameters and own release values alike.
+
+The trim block's figures are `signoff sim signoff/thistle_lock.toml trim --corner CORNER` on the
+working files of the landing that added it (trim, filter and VCO on their schematics). The passes
+study ran on the model bench's folders of the clean-clone CI run of commit 67a2535, with
+`python3 -m measure.fast_lock_study RUN-typ RUN-slow RUN-fast --tables aligned --means passes` on the
+same working files. The chain on transistors was `signoff sim signoff/runs/aligned_start.toml
+pll_aligned --corner typ --at en_at=50n` on working files that also carried the block in that bench's
+top level and the passes in rtl/.
+
