@@ -67,5 +67,14 @@ The vco bench on the same files gives v_lock 0.50252, 0.51755 and 0.53352 V, f_l
 and 20.114 MHz and f_high 295.79, 240.44 and 283.22 MHz (typ, slow, fast). The div2 bench reads 0%
 at the three corners.
 
-Note that REF2X_PFD's delay now follows VCTL, by about 8 ps per mV at typ by the ring's gain, where
-the old replica's did not. At lock VCTL is steady and this is a fixed offset.
+The pll bench, the product's top level with RUN tied high, gives at typ a lock time of 444.56 ns
+at both enable instants, as at the merge base, and tie_pp of 135.0 and 133.5 ps where the merge base
+gives 141.4 and 140.8 ps (working files, schematic VCO). There the ring starts by itself as VCTL
+climbs through the offset, and the held copies' gates on X and NB delay its first CLKOUT rise from
+145.53 to 146.18 ns.
+
+Note that REF2X_PFD's delay now follows VCTL, where the old replica's did not. With the release
+bench's VCTL moved by +10 and -10 mV at typ (first start only), replica_delay_ps went from 1881 to
+1809 and 1960 ps, and e0 stayed at 14.0 and 6.9 ps. At lock VCTL is steady and this is a fixed
+offset. The first period error moved to -56 and +129 ps in the same runs. Read between the points,
+it holds 50 ps only for VCTL from about 3 mV below to 9 mV above the lock voltage at the release.
