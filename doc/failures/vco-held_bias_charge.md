@@ -70,8 +70,8 @@ at the three corners.
 The pll bench, the product's top level with RUN tied high, gives at typ a lock time of 444.56 ns
 at both enable instants, as at the merge base, and tie_pp of 135.0 and 133.5 ps where the merge base
 gives 141.4 and 140.8 ps (working files, schematic VCO). There the ring starts by itself as VCTL
-climbs through the offset, and the held copies' gates on X and NB delay its first CLKOUT rise from
-145.53 to 146.18 ns.
+climbs through the offset, and its first CLKOUT rise moved from 145.53 to 146.18 ns. Which of the
+added devices moves it was not separated.
 
 Note that REF2X_PFD's delay now follows VCTL, where the old replica's did not. With the release
 bench's VCTL moved by +10 and -10 mV at typ (first start only), replica_delay_ps went from 1881 to
