@@ -73,6 +73,12 @@ gives 141.4 and 140.8 ps (working files, schematic VCO). There the ring starts b
 climbs through the offset, and its first CLKOUT rise moved from 145.53 to 146.18 ns. Which of the
 added devices moves it was not separated.
 
+At slow the same bench gives 684.62 ns and tie_pp of 136.6 and 134.1 ps, and at fast 412.54 and
+428.52 ns with tie_pp of 149.3 and 127.2 ps. The merge base was not run at those corners. Against
+the datasheet's figures (684.6 ns, 136.9 and 135.4 ps at slow; 428.5 ns, 132.4 and 129.2 ps at
+fast), the first enable instant at fast now locks 16 ns earlier on another path and keeps only
+0.7 ps of tie_pp margin. This needs a run of the merge base at fast before the change is relied on.
+
 Note that REF2X_PFD's delay now follows VCTL, where the old replica's did not. With the release
 bench's VCTL moved by +10 and -10 mV at typ (first start only), replica_delay_ps went from 1881 to
 1809 and 1960 ps, and e0 stayed at 14.0 and 6.9 ps. At lock VCTL is steady and this is a fixed
