@@ -80,9 +80,9 @@ bench at the three corners (`signoff sim`, same commit) gave the e0 figures belo
 | The pll rows with EN 16 ns later: frequency error, lock, tie_pp (*_second_instant, own rows) | as above | 0.027%, 444.6 ns, 140.8 ps | 0.027%, 684.6 ns, 135.4 ps | 0.025%, 428.5 ns, 129.2 ps | extracted core | met, but the 600 ns row missed at slow, pending |
 | Model's worst lock over 16 EN instants (model_lock_worst, own row) | at most 600 ns | 500.2 ns | 682.3 ns | 436.2 ns | model | missed at slow, pending |
 | Model's worst tie_pp over 16 EN instants (model_tie_worst, own row) | at most 150 ps | 147.9 ps | 147.9 ps | 149.5 ps | model | met, 0.5 ps to spare at fast |
-| DIV's first rise after the aligned start's release, less its REF2X edge (release_e0, own row) | 0 to 50 ps | E0_T | E0_S | E0_F | release bench, core extracted | met |
-| The same after EN fell during a hold (release_e0_second, own row) | 0 to 50 ps | E2_T | E2_S | E2_F | release bench, core extracted | met |
-| The held ring's first DIV period less its steady one (release_first_period, own row) | within 50 ps | FP_T | FP_S | FP_F | release bench, core extracted | met |
+| DIV's first rise after the aligned start's release, less its REF2X edge (release_e0, own row) | 0 to 50 ps | 10.5 ps | 29.2 ps | 8.5 ps | release bench, core extracted | met |
+| The same after EN fell during a hold (release_e0_second, own row) | 0 to 50 ps | 10.4 ps | 28.3 ps | 8.3 ps | release bench, core extracted | met |
+| The held ring's first DIV period less its steady one (release_first_period, own row) | within 50 ps | +16.8 ps | +41.3 ps | -43.3 ps | release bench, core extracted | met |
 | The same two over 20 mismatch samples at typ (make release-mismatch on commit 67a2535, outside CI, before the held bias) | 0 to 50 ps | 5.7 to 34.3 ps, 4.0 to 31.9 ps | | | release bench, core extracted | met, not repeated on the present ring |
 | Share of the frequency error one trim pass removes, DIV late / early (trim_gain_up, trim_gain_dn, own rows) | 0.7 to 1.3 | 1.000 / 1.005 | 0.635 / 0.613 | 1.035 / 1.074 | trim bench, schematic | missed at slow, pending |
 | Trim charge with edge N+2 and DIV's third rise coincident (trim_offset, own row) | within 5 fC | -0.63 fC | +3.80 fC | -1.49 fC | trim bench, schematic | met |
