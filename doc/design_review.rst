@@ -267,11 +267,14 @@ first period keeps it out of the top level too. R7 to R10 come from the review o
      - The controller only raises ARM. cells/retimer.spice releases the PFD (EN_PFD) on the fall of
        REF2X_PFD after ARM, 13 to 14 ns before edge N, and the ring and the divider (RUN) on edge N
        itself. REF2X_PFD is REF2X through a replica of the path from edge N to DIV, with a designed
-       offset, so e0 is 18.5, 40.2 and 9.2 ps at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after a
-       hold. Not in the top level yet (see AS-1).
-     - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps), and over 20
-       mismatch samples at typ (make release-mismatch: 5.7 to 34.3 ps, and 4.0 to 31.9 ps after a
-       hold); the planted
+       offset, whose copy of stage 6 runs on the retimer's own copy of the VCO's bias, so e0 is 10.5,
+       29.2 and 8.5 ps at typ, slow and fast, and 10.4, 28.3 and 8.3 ps after a hold. The held ring keeps
+       its bias through the hold, and its first DIV period is within 16.8, 41.3 and -43.3 ps of the
+       steady one. Not in the top level yet (see AS-1).
+     - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps, and
+       release_first_period, within 50 ps), over 20 mismatch samples at typ before the held bias (make
+       release-mismatch: 5.7 to 34.3 ps, and 4.0 to 31.9 ps after a hold), and at the eight crossings
+       before the held bias (make crossings: 9.6 to 37.0 ps, void at ff_wcs); the planted
        fault retimer_run_clock_phase (RUN on REF2X's fall) must fail release_e0 (1296 to 2094 ps over the corners).
    * - AS-3
      - A one-shot trim sized f C1 / (Kvco 16 ns) leaves 0.7 to 3.4% and reads e0, the reset pulse and
@@ -315,8 +318,11 @@ first period keeps it out of the top level too. R7 to R10 come from the review o
      - Every pll row also runs with EN 16 ns later, half a reference period, at every corner, and the
        model bench sweeps 16 instants (rows model_lock_worst, model_tie_worst). Still open: the
        approach into the band depends on where DIV stands at the PFD's release, the second instant
-       shows 129.2 to 140.8 ps, and the model's sweep has instants over 150 ps.
-     - pll bench at 50 and 66 ns at every corner (rows *_second_instant); model bench at every corner.
+       shows 129.2 to 140.8 ps, and the model's sweep has instants over 150 ps. make crossings on the
+       present start found the same fast-dynamics case at a crossing: 198.3 ps at ff_cold_bcs, where
+       the precharge leaves the VCO at 0.91 of 125 MHz (row pending).
+     - pll bench at 50 and 66 ns at every corner (rows *_second_instant); model bench at every corner;
+       make crossings (doc/crossings.md).
    * - R7
      - The precharge's turn-off kicked IBVCO in the lock's tail (VREF -1.8 mV on the pll bench, the VCO
        0.5 MHz fast for 100 ns).
