@@ -88,7 +88,7 @@ write pll.raw time v(ref) en v(clkout) div vctl ref2x open pre vref
 
 * digital rail
 xdoubler REF REF2X REFBUF VDDD VSS doubler
-xretimer REF2X ARM EN REF2X_PFD EN_PFD RUN RUN_A VCTL IBVCO VDDD VDDA VSS retimer
+xretimer REF2X ARM EN REF2X_PFD EN_PFD RUN RUN_A VDDD VDDA VSS retimer
 xpfd REF2X_PFD DIV EN_PFD OPEN UP DN VDDD VSS pfd
 xdiv2 CK RUN DIV VDDD VSS div2
 

@@ -1,5 +1,5 @@
 * retimer: releases the PFD in the REF2X gap and the ring and divider on the next REF2X edge
-.subckt retimer REF2X ARM EN REF2X_PFD EN_PFD RUN RUN_A VCTL IBVCO VDDD VDDA VSS
+.subckt retimer REF2X ARM EN REF2X_PFD EN_PFD RUN RUN_A VDDD VDDA VSS
 
 * clear
 xcl1 ENB EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u
@@ -84,7 +84,7 @@ xra0 RUN_A RUNN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * replica of the release path, REF2X to DIV
 * Each stage below copies one stage of the path from a REF2X rise to DIV's first rise, on the same
-* rail and with the same edge: run flip-flop, RUN_A, the VCO's run gate and gated stage, its CK
+* rail and with the same edge: run flip-flop, RUN_A, the VCO's run gate and start kick, its CK
 * buffer, then the divider's clock inverters, evaluation and output.
 
 * pulse latch
@@ -129,40 +129,27 @@ xq16 Q4 Q3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xq17 Q4 Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xcq4 Q4 VSS cparasitic c=6f                            ; as the RUN_A wire
 
-* VCO run gate and gated stage
-* The ring's first CK waits for stage 6's starving current, and that wait runs from 1.1 ns (fast) to
-* 1.7 ns (slow) at the lock voltage. The replica's stage therefore runs on its own copy of the VCO's
-* bias, from VCTL and IBVCO, and carries the VCO's held bias copy too.
+* VCO run gate, start kick and gated stage's output
 xv1 V1 Q4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u          ; as the VCO's run gate inverter
 xv2 V1 Q4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xv3 VPS XR VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u       ; starving source
-xv4 VPG V1 VPS VDDA sg13_lv_pmos w=2u l=0.13u          ; run switch
-xv5 V2 VSS VPG VDDA sg13_lv_pmos w=2u l=0.13u          ; input device, its gate low as R6 is in the hold
-xv6 VPG V1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u        ; switch node clear
-xv7 VHP XR VDDA VDDA sg13_lv_pmos w=3.8u l=0.5u        ; held bias copy, so XR sees what X sees at the release
-xv8 VHP V1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xv3 VD1 V1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u       ; kick delay, five gates
+xv4 VD1 V1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xv5 VD2 VD1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xv6 VD2 VD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xv7 VD3 VD2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xv8 VD3 VD2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xv19 VD4 VD3 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xv20 VD4 VD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xv21 VKB VD4 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xv22 VKB VD4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xv9 VK V1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u          ; kick stack
+xv10 V2 VKB VK VDDA sg13_lv_pmos w=2u l=0.13u
 xv11 V2 V1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; hold device, also clears the replica
-xv13 V2 VDDA VDDA VDDA sg13_lv_pmos w=2u l=0.13u       ; R7's other drains as load, off
+xv12 V2 V1 VDDA VDDA sg13_lv_pmos w=0.3u l=1u          ; weak, holds V2 high after the kick as the ring does
+xv13 V2 VDDA VDDA VDDA sg13_lv_pmos w=2u l=0.13u       ; gated stage's drains as load, off
 xv14 V2 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u
 xv15 VDDA V2 VDDA VDDA sg13_lv_pmos w=2u l=0.13u       ; next ring stage as load
 xv16 VSS V2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-
-* bias copy, device for device as the VCO's
-* The capacitors of the VCO's bias filters are left out. The replica needs the DC current only, and
-* the resistor keeps its gate charge off IBVCO.
-xb1 XR IBG VSS VSS sg13_lv_nmos w=2u l=1u
-xb2 PREF IBG VSS VSS sg13_lv_nmos w=2u l=1u
-xb3 PREF PREF VDDA VDDA sg13_lv_pmos w=4u l=1u
-xb4 VREF PREF VDDA VDDA sg13_lv_pmos w=4u l=1u
-xb5 VREF VSS VSS rppd w=0.5u l=21u b=4
-xb6 IBVCO IBG VSS rppd w=0.5u l=21u b=4
-xb7 XR VCTL SVI VSS sg13_lv_nmos w=8u l=0.5u           ; gate only on VCTL
-xb8 SVI VSS VSS rppd w=0.5u l=30u b=0
-xb9 PREP VREF SREP VSS sg13_lv_nmos w=8u l=0.5u
-xb10 SREP VSS VSS rppd w=0.5u l=30u b=0
-xb11 PREP PREP VDDA VDDA sg13_lv_pmos w=4u l=1u
-xb12 XR PREP VDDA VDDA sg13_lv_pmos w=4u l=1u
-xb13 XR XR VDDA VDDA sg13_lv_pmos w=4u l=0.5u
 
 * CK buffer
 xk1 K1 V2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u

@@ -77,8 +77,8 @@ xpi6 R7 R6 PG6 VDDA sg13_lv_pmos w=2u l=0.13u
 xni6 R7 R6 NS6 VSS sg13_lv_nmos w=1u l=0.13u
 xnh6 R7 RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; holds R7 low, narrow for a light load on the ring
 xns6 NS6 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
-xpc6 PG6 RUNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; clears the switch node in the hold, minimum size
-xpl6 R7 VDDA VDDA VDDA sg13_lv_pmos w=2u l=0.13u   ; off, the ring's frequencies are set with this load on R7
+xpk6 PK6 RUNB VDDA VDDA sg13_lv_pmos w=2u l=0.13u   ; start kick, on from RUN's rise until KICKB rises
+xpl6 R7 KICKB PK6 VDDA sg13_lv_pmos w=2u l=0.13u   ; wide enough for the trip point within the kick at slow
 
 xps7 PS7 X VDDA VDDA sg13_lv_pmos w=4.64u l=0.5u
 xpg7 PG7 VSS PS7 VDDA sg13_lv_pmos w=2u l=0.13u
@@ -91,22 +91,26 @@ xns7 NS7 NB VSS VSS sg13_lv_nmos w=2.32u l=0.5u
 * RUN low turns stage 6's switch off and holds R7 low, so the ring stands with CK low and the first
 * CK rise comes one stage after RUN rises. Every other stage carries the same switch, always on, and
 * the same hold device, always off, so the seven stages stay alike.
-* There is no start kick. R7's first rise runs on the starving current as every later one does, so
-* the CK buffer and stage 7 see the running ring's edge. It takes 1.1 to 1.7 ns over the corners, and
-* the retimer times it with a copy of stage 6 on its own copy of the bias. In the hold the switch node
-* PG6 would drift with leakage, which moved the first CK by 38 ps between two starts, so xpc6 pins it.
 xrun1 RUNB RUN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xrun0 RUNB RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* held bias
-* While RUN is low these two copies carry the current that the starving sources carry on average
-* in a running lap, so X and NB hold the charge they have in the running ring. Without them the
-* sources pull X down and NB up over the first 3 ns after RUN, and the first DIV period came 384 ps
-* short at typ. The widths are 0.82 times a stage's sources, set at typ.
-xhp HP X VDDA VDDA sg13_lv_pmos w=3.8u l=0.5u      ; same L as xps so the copy tracks
-xhps HP RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; on in the hold only
-xhn HN NB VSS VSS sg13_lv_nmos w=1.9u l=0.5u       ; same L as xns
-xhns HN RUN VDDA VDDA sg13_lv_pmos w=1u l=0.13u    ; on in the hold only
+* start kick
+* For five gate delays after RUN rises the kick stack pulls R7 up at full strength, so R7 passes the
+* CK buffer's trip point within the kick and the first CK rise is a few gate delays after RUN, which
+* the retimer's copy of these gates tracks. On the starving current alone the first rise took 0.8 ns
+* and followed the ring's current, and a weaker kick left R7 near mid-rail, where the charge that the
+* hold leaves on stage 6's switch node moved the edge with the hold's length. Copies of the stack on
+* the other stages slowed the ring by 15%, so stage 6 alone carries it.
+xkd1 KD1 RUNB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xkd0 KD1 RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xkd3 KD2 KD1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xkd2 KD2 KD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xkd5 KD3 KD2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xkd4 KD3 KD2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xkd7 KD4 KD3 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xkd6 KD4 KD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xkd9 KICKB KD4 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xkd8 KICKB KD4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * R7 is held low for the operating point, which is the held state, so a ring that runs from the start
 * never sits at its metastable point.

@@ -267,14 +267,11 @@ first period keeps it out of the top level too. R7 to R10 come from the review o
      - The controller only raises ARM. cells/retimer.spice releases the PFD (EN_PFD) on the fall of
        REF2X_PFD after ARM, 13 to 14 ns before edge N, and the ring and the divider (RUN) on edge N
        itself. REF2X_PFD is REF2X through a replica of the path from edge N to DIV, with a designed
-       offset, whose copy of stage 6 runs on the retimer's own copy of the VCO's bias, so e0 is 10.5,
-       29.2 and 8.5 ps at typ, slow and fast, and 10.4, 28.3 and 8.3 ps after a hold. The held ring keeps
-       its bias through the hold, and its first DIV period is within 16.8, 41.3 and -43.3 ps of the
-       steady one. Not in the top level yet (see AS-1).
-     - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps, and
-       release_first_period, within 50 ps), over 20 mismatch samples at typ before the held bias (make
-       release-mismatch: 5.7 to 34.3 ps, and 4.0 to 31.9 ps after a hold), and at the eight crossings
-       before the held bias (make crossings: 9.6 to 37.0 ps, void at ff_wcs); the planted
+       offset, so e0 is 18.5, 40.2 and 9.2 ps at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after a
+       hold. Not in the top level yet (see AS-1).
+     - release bench at every corner (rows release_e0, release_e0_second, 0 to 50 ps), and over 20
+       mismatch samples at typ (make release-mismatch: 5.7 to 34.3 ps, and 4.0 to 31.9 ps after a
+       hold); the planted
        fault retimer_run_clock_phase (RUN on REF2X's fall) must fail release_e0 (1296 to 2094 ps over the corners).
    * - AS-3
      - A one-shot trim sized f C1 / (Kvco 16 ns) leaves 0.7 to 3.4% and reads e0, the reset pulse and
@@ -289,7 +286,9 @@ first period keeps it out of the top level too. R7 to R10 come from the review o
        144 instants over 150 ps with the first period 50 ps short (94.3 ps worst) and 48 over with
        100 ps, and lock in 448 to 506 ns if the passes are armed at DONE. Still open: a pass removes only 0.61 to 0.64 of the error at slow (trim_gain rows
        pending), and neither the block nor the controller's passes are in the top level until the
-       first period is within about 50 ps.
+       first period is within about 50 ps. A held-bias ring gave +16.8, +41.3 and -43.3 ps but
+       moved the top level's self-started ring (doc/failures/vco-held_bias_charge.md), so it is not
+       in the cells.
      - trim bench at every corner (rows trim_gain_up, trim_gain_dn, trim_offset, trim_outside,
        trim_idle); make aligned-study (doc/fast_lock.md, "The means compared" and "Trim passes in the
        loop model"); tests/test_loop_model.py and tests/test_fast_lock_study.py.

@@ -256,7 +256,7 @@ xba1 armsrc armn vddd 0 bench_inv
 xba2 armn arm vddd 0 bench_inv
 
 xdbl ref ref2x refbuf vddd 0 doubler
-xret ref2x arm en ref2x_pfd en_pfd run run_a vctl ibvco vddd vdda 0 retimer
+xret ref2x arm en ref2x_pfd en_pfd run run_a vddd vdda 0 retimer
 xpfd ref2x_pfd div en_pfd 0 up dn vddd 0 pfd
 xcp up dn en ibias ibvco vctl vdda 0 cp
 xvco vctl ibvco run_a ck clkout vdda 0 vco

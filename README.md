@@ -43,11 +43,9 @@ the precharge leaves the VCO at 0.91 of 125 MHz, the phase enters the band fast 
 (doc/crossings.md), and the row stands in signoff/pending.
 The aligned start that is meant to fix this is built as blocks but not wired in, because on transistors
 it did no better (tie_pp 129.2 to 150.03 ps, `make aligned`). The trim that it needs is now built as a
-block (cells/trim.spice, trim bench). The loop model shows that a trimmed release holds tie_pp at every
-enable instant with the held ring's first DIV period within about 50 ps of its steady one, and the
-ring, which now keeps its bias through the hold, gives +16.8, +41.3 and -43.3 ps (release bench). The
-controller's passes and the wiring into the top level are still to be done (doc/fast_lock.md, "Trim
-passes in the loop model").
+block (cells/trim.spice, trim bench), but the loop model shows that a trimmed release holds tie_pp only
+with the held ring's first DIV period within about 50 ps of its steady one, and the ring's is 405 ps
+short at typ and 688 ps at fast (doc/fast_lock.md, "Trim passes in the loop model").
 
 The figures come from `bash .ci/run` in a fresh clone of commit c4ad6af (the release bench's steady window
 and docs since), with an empty
@@ -80,10 +78,9 @@ bench at the three corners (`signoff sim`, same commit) gave the e0 figures belo
 | The pll rows with EN 16 ns later: frequency error, lock, tie_pp (*_second_instant, own rows) | as above | 0.027%, 444.6 ns, 140.8 ps | 0.027%, 684.6 ns, 135.4 ps | 0.025%, 428.5 ns, 129.2 ps | extracted core | met, but the 600 ns row missed at slow, pending |
 | Model's worst lock over 16 EN instants (model_lock_worst, own row) | at most 600 ns | 500.2 ns | 682.3 ns | 436.2 ns | model | missed at slow, pending |
 | Model's worst tie_pp over 16 EN instants (model_tie_worst, own row) | at most 150 ps | 147.9 ps | 147.9 ps | 149.5 ps | model | met, 0.5 ps to spare at fast |
-| DIV's first rise after the aligned start's release, less its REF2X edge (release_e0, own row) | 0 to 50 ps | 10.5 ps | 29.2 ps | 8.5 ps | release bench, core extracted | met |
-| The same after EN fell during a hold (release_e0_second, own row) | 0 to 50 ps | 10.4 ps | 28.3 ps | 8.3 ps | release bench, core extracted | met |
-| The held ring's first DIV period less its steady one (release_first_period, own row) | within 50 ps | +16.8 ps | +41.3 ps | -43.3 ps | release bench, core extracted | met |
-| The same two over 20 mismatch samples at typ (make release-mismatch on commit 67a2535, outside CI, before the held bias) | 0 to 50 ps | 5.7 to 34.3 ps, 4.0 to 31.9 ps | | | release bench, core extracted | met, not repeated on the present ring |
+| DIV's first rise after the aligned start's release, less its REF2X edge (release_e0, own row) | 0 to 50 ps | 18.5 ps | 40.2 ps | 9.2 ps | release bench, core extracted | met |
+| The same after EN fell during a hold (release_e0_second, own row) | 0 to 50 ps | 17.2 ps | 32.7 ps | 9.2 ps | release bench, core extracted | met |
+| The same two over 20 mismatch samples at typ (make release-mismatch, outside CI) | 0 to 50 ps | 5.7 to 34.3 ps, 4.0 to 31.9 ps | | | release bench, core extracted | met |
 | Share of the frequency error one trim pass removes, DIV late / early (trim_gain_up, trim_gain_dn, own rows) | 0.7 to 1.3 | 1.000 / 1.005 | 0.635 / 0.613 | 1.035 / 1.074 | trim bench, schematic | missed at slow, pending |
 | Trim charge with edge N+2 and DIV's third rise coincident (trim_offset, own row) | within 5 fC | -0.63 fC | +3.80 fC | -1.49 fC | trim bench, schematic | met |
 | Trim charge from a pulse pair outside its window (trim_outside, own row) | within 1 fC | 0.19 fC | 0.55 fC | 0.11 fC | trim bench, schematic | met |
@@ -114,8 +111,9 @@ retimer whose run flip-flop takes its clock phases the wrong way round fails rel
 ps), and a dropped via in the doubler fails the doubler's LVS. signoff/pending holds the five rows
 missed at slow (the 600 ns budget at both instants, the model's worst lock over 16 instants, and the
 trim's gain on DIV late and early), three rows of the crossings run (tie_pp at ff_cold_bcs, and the
-release bench's e0 rows, void at ff_wcs), and two parts not yet wired: the aligned start in the top
-level, and the trim in the top level with the controller's passes.
+release bench's e0 rows, void at ff_wcs), and three parts not built or not yet wired: the aligned start
+in the top level, the trim in the top level with the controller's passes, and a held ring whose first
+period matches its steady one.
 
 FASTLOCK low is version 1's loop. `make sim CORNER=typ FASTLOCK=0` on the files of commit c4ad6af gave
 lock 1052.6 ns, tie_pp 139.8 ps, v 26.5 ps, power 0.228 mW (1069 ns on commit 1486f9b, before the VCO's

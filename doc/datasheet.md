@@ -172,30 +172,18 @@ compared the means of an aligned start.
 ### Aligned start
 
 The blocks of an aligned start are built and benched but not yet wired into the top level. The VCO's
-stage 6 carries a run switch (input RUN_A), which holds the ring with CK low, and the divider has a
-static reset (input RUN). In the top level both are tied to run. While the ring is held, a PMOS on X
-and an NMOS on NB carry the charge that the running ring's starving sources take on average, so the
-bias does not step at the release, and the first rise of R7 runs on the starving current as every
-later one does. The retimer (cells/retimer.spice) is meant to sit between the doubler and the PFD. Once
-the controller raises ARM it releases the PFD on the next fall of REF2X_PFD, 13 to 14 ns ahead of the
-next REF2X edge, and the ring and the divider on that edge. REF2X_PFD is REF2X through a replica of the
-path from that edge to DIV, whose copy of stage 6 runs on the retimer's own copy of the VCO's bias
-(inputs VCTL and IBVCO), because the first CK rise now waits 1.1 to 1.7 ns for the ring's current.
-
-| Release bench (VCTL held at the lock voltage) | typ | slow | fast |
-|---|---|---|---|
-| e0, DIV's first rise less its REF2X_PFD edge, first start / after a hold (rows release_e0, release_e0_second: 0 to 50 ps) | 10.5 / 10.4 ps | 29.2 / 28.3 ps | 8.5 / 8.3 ps |
-| First DIV period less the steady one (row release_first_period: within 50 ps) | +16.8 ps | +41.3 ps | -43.3 ps |
-| VCO supply current held / running | 87.8 / 99.6 uA | 75.1 / 80.8 uA | 112.4 / 134.9 uA |
-
-Because the replica runs on VCTL, REF2X_PFD's delay follows VCTL at the release: 10 mV either way at typ
-moved the first period's error to -56 and +129 ps and kept e0 at 6.9 to 14.0 ps, so the first period
-holds 50 ps only with VCTL within about -3 to +9 mV of the lock voltage, which a trimmed release gives
-(doc/failures/vco-held_bias_charge.md). Before the held bias, with a start kick in stage 6, the first
-period was 405 ps short at typ and 688 ps short at fast, and the aligned start alone in the top level
-left tie_pp on the slow tail (150.03 ps at typ, `make aligned`). The mismatch run of e0 (5.7 to 34.3
-ps over 20 samples, `make release-mismatch` on commit 67a2535) is of the kicked start and was not
-repeated.
+stage 6 carries a run switch with a short start kick (input RUN_A), which holds the ring with CK low,
+and the divider has a static reset (input RUN). In the top level both are tied to run. The retimer
+(cells/retimer.spice) is meant to sit between the doubler and the PFD. Once the controller raises ARM
+it releases the PFD on the next fall of REF2X_PFD, 13 to 14 ns ahead of the next REF2X edge, and the
+ring and the divider on that edge. REF2X_PFD is REF2X through a replica of the path from that edge to
+DIV. On the release bench (benches/release.sp, VCTL held at the lock voltage) DIV's first rise comes
+18.5, 40.2 and 9.2 ps after its REF2X_PFD edge at typ, slow and fast, and 17.2, 32.7 and 9.2 ps after
+a hold in which EN fell and rose again, and 5.7 to 34.3 ps (4.0 to 31.9 ps after the hold) over 20
+mismatch samples at typ (`make release-mismatch` on commit 67a2535). The held ring draws 71, 59 and 90 uA against 100, 81 and 135
+uA running. Its first DIV period is 405 ps short at typ and 688 ps short at fast (47 ps long at slow), and with
+the VCO released 5 to 10% slow the phase still enters the band on the slow tail (150.03 ps of tie_pp
+at typ with the aligned start in the top level, `make aligned`).
 
 The trim block (cells/trim.spice) is built and benched but not wired in either. After each aligned
 start it compares REF2X rise N+2 with DIV's third rise in a window of one REF2X period, with a detector
@@ -211,11 +199,10 @@ retimer's side, TRIM (high while the controller runs its passes), IBVCO and VZ.
 | VDDA current with TRIM high / low | 608 uA / 8.6 nA | 545 uA / 0.19 nA | 659 uA / 471 nA | trim bench |
 
 At slow a pass removes only 0.61 to 0.64 of the error, because the block's current is a copy of the
-pump's fixed bias while Kvco there is 25% lower. In the loop model, four passes keep tie_pp within 150
-ps at every enable instant with the held ring's first DIV period within about 50 ps of its steady one,
-which the release bench now gives, and lock within 600 ns if the controller arms them at DONE
-(doc/fast_lock.md, "Trim passes in the loop model"). The trim, the controller's passes and the aligned
-start are to join the top level together.
+pump's fixed bias while Kvco there is 25% lower. In the loop model, four passes as the controller would
+run them keep tie_pp within 150 ps at every enable instant only if the held ring's first DIV period is
+within about 50 ps of its steady one (doc/fast_lock.md, "Trim passes in the loop model"), so the trim,
+the controller's passes and the aligned start join the top level together once the first period is.
 
 The divider bench (benches/div2_toggle.sp) first runs the VCO with VCTL at VDDA to find its highest
 frequency (438, 313 and 508 MHz at typ, slow and fast), then drives a second div2 from a pulse source

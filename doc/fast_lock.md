@@ -747,9 +747,8 @@ because one more comparison counts as inside the band (a run on the earlier work
 c4ad6af the bench's own instant reads 150.03 ps at typ and 149.1 ps at slow. This is AS-1 as the review found it, and the study above says the same (5 of 144 instants
 over with the corner's fractions). The aligned start therefore stays out of the top level until the
 trim and the ring's first period are built. Its blocks are built and benched: the retimer, stage 6's
-run gate (then with a start kick, since replaced by the held bias) and the divider's reset (release
-bench at every corner, rows release_e0 and release_e0_second), and in the top level the gated stage
-and the reset are tied to run.
+run gate with its start kick and the divider's reset (release bench at every corner, rows release_e0
+and release_e0_second), and in the top level the gated stage and the reset are tied to run.
 
 The top level as wired, version 2's start with the precharge at its new current, at both instants
 (`signoff sim signoff/thistle_lock.toml pll --corner CORNER`, which runs both since the second-instant
@@ -829,13 +828,18 @@ first edge at every instant, 57 ps inside the limit. Three passes leave slow 0.4
 reach 147.6 ps. A shortfall of 100 ps puts 48 of the 144 instants over 150 ps, because the short
 first period is a phase step of its own size when the loop closes. The controller as written locks in
 626 to 684 ns, over the 600 ns budget at every corner; armed at DONE and with five-period passes the
-same four passes lock in 448 to 506 ns. The VCO's held start with its start kick gave 405 ps at typ
-and 688 ps at fast (release bench). doc/failures/vco-first_lap_bias.md splits that error into the
-starving bias's channel charge (-402, -219 and -454 ps at typ, slow and fast) and the start kick, and
-records the changes tried that did not fit. The ring now holds its bias through the hold and has no
-kick, and the retimer's replica runs on a copy of the VCO's bias (doc/failures/vco-held_bias_charge.md):
-the release bench gives +16.8, +41.3 and -43.3 ps, within the 50 ps row release_first_period, with e0
-of 10.5, 29.2 and 8.5 ps.
+same four passes lock in 448 to 506 ns. The VCO's held start gives 405 ps at typ and 688 ps at fast
+(release bench), so the trim cannot join the top level until the first period is within about 50 ps
+at every corner. doc/failures/vco-first_lap_bias.md splits that error into the starving bias's
+channel charge (-402, -219 and -454 ps at typ, slow and fast) and the start kick (+85, +144 and +72 ps
+once the bias is right), and records the changes tried: the closest gave +61, +156 and -144 ps but
+moved e0 to 130 ps at slow, past its 50 ps row, because the retimer's gate-only replica cannot copy a
+first CK edge that waits for the ring's own current. A later change holds the ring's bias through the
+hold with copies on X and NB, drops the kick, and gives the retimer's replica its own copy of the
+VCO's bias (doc/failures/vco-held_bias_charge.md). It gave +16.8, +41.3 and -43.3 ps with e0 of 10.5,
+29.2 and 8.5 ps, but it also moved the top level's ring, which starts by itself as VCTL climbs: in a
+clean-clone CI run the pll bench at fast read 149.3 ps and the model bench's sweep 151.0 ps at fast,
+over model_tie_worst. It is therefore not in the cells, and joins with the aligned start.
 
 The controller's passes as written (four passes after the precharge, TRIM high and the loop held
 open through them) passed the logic bench (1490 checks) and the flow, but they are not in rtl/.

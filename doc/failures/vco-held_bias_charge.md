@@ -84,3 +84,13 @@ bench's VCTL moved by +10 and -10 mV at typ (first start only), replica_delay_ps
 1809 and 1960 ps, and e0 stayed at 14.0 and 6.9 ps. At lock VCTL is steady and this is a fixed
 offset. The first period error moved to -56 and +129 ps in the same runs. Read between the points,
 it holds 50 ps only for VCTL from about 3 mV below to 9 mV above the lock voltage at the release.
+
+## Not kept
+
+The change is not in the cells. In the top level as wired the ring is not held: it starts by itself
+as VCTL climbs through its offset, and the added devices moved that start. A clean-clone CI run of the
+merged change (commit 19ed562) gave the pll bench at fast 412.5 ns of lock and 149.3 ps of tie_pp at
+the bench's own instant, and the model bench's sweep of 16 enable instants 151.0 ps at fast, over its
+150 ps row (model_tie_worst, 149.5 ps before). The held bias joins with the aligned start, where the
+ring is held and released by the retimer and no longer starts by itself.
+
