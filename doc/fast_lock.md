@@ -838,8 +838,8 @@ first CK edge that waits for the ring's own current. A later change holds the ri
 hold with copies on X and NB, drops the kick, and gives the retimer's replica its own copy of the
 VCO's bias (doc/failures/vco-held_bias_charge.md). It gave +16.8, +41.3 and -43.3 ps with e0 of 10.5,
 29.2 and 8.5 ps, but it also moved the top level's ring, which starts by itself as VCTL climbs: in a
-clean-clone CI run the pll bench at fast read 149.3 ps and the model bench's sweep 151.0 ps at fast,
-over model_tie_worst. It is therefore not in the cells, and joins with the aligned start.
+clean-clone CI run of the merge (commit 19ed562) the pll bench at fast read 149.3 ps and the model
+bench's sweep 151.0 ps at fast, over model_tie_worst. It is therefore not in the cells, and joins with the aligned start.
 
 The controller's passes as written (four passes after the precharge, TRIM high and the loop held
 open through them) passed the logic bench (1490 checks) and the flow, but they are not in rtl/.
