@@ -47,15 +47,13 @@ block (cells/trim.spice, trim bench), but the loop model shows that a trimmed re
 with the held ring's first DIV period within about 50 ps of its steady one, and the ring's is 405 ps
 short at typ and 688 ps at fast (doc/fast_lock.md, "Trim passes in the loop model").
 
-The figures come from `bash .ci/run` in a fresh clone of commit c4ad6af (the release bench's steady window
-and docs since), with an empty
+The figures come from `bash .ci/run` in a fresh clone of commit 5804447 (docs since), with an empty
 HOME and nothing beside the clone: the three block configurations ended in SIGNOFF PASS and the
-project's in SIGNOFF OPEN, on the rows in signoff/pending only. 174 pytest tests passed, the rules
-script found no violation, and the six planted faults were caught. It took 42.6 minutes on 8 cores,
-over the 30 minutes that CI aims at (see "CI time" below). A second clean-clone run, on commit 67a2535
-with the release bench's steady periods moved before EN's fall, was started with the 20-sample release
-run beside it for its first 25 minutes; it had not ended when these docs were committed, and its release
-bench at the three corners (`signoff sim`, same commit) gave the e0 figures below unchanged. Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
+project's in SIGNOFF OPEN, on the rows in signoff/pending only. 175 pytest tests passed, the rules
+script found no violation, and the six planted faults were caught. It took 48.4 minutes on 8 cores,
+over the 30 minutes that CI aims at (see "CI time" below). The circuit's cells are those of commit
+b2bb4de, whose own clean-clone run also ended with exit 0 (56.5 minutes, beside other simulations).
+Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
 -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | typ | slow | fast | Source | Status |
@@ -153,19 +151,21 @@ the corners and crossings, the loop model's comparison and sweeps, the mode-chan
 
 ### CI time
 
-The clean-clone run of commit c4ad6af took 42.6 minutes on 8 cores and 250 core-minutes of user time
-(`/usr/bin/time bash .ci/run`): 24.5 minutes of rows and 17.1 of planted faults in the project's
-configuration, and about 1 minute for the build, the tests and the three block configurations. The
-earlier record was about 140 core-minutes. Most of the growth is the pll bench's second enable instant
-(three more runs of about 10 minutes each), the model bench's sweep of 16 instants and its release
-deck, and the release bench with its planted fault (about 3.5 minutes a corner each). The rows are
-limited by the pll and testmode benches (about 10 and 15 to 20 minutes a corner), and the faults by
-the model and precharge benches of two faults, whose three corners run in waves. The pll run keeps its
-1.8 us, because ending it at 1.4 to 1.6 us moved tie_pp by 20 ps at fast through the settled phase.
-CI is therefore over its 30-minute aim by about 13 minutes, and its CPU time has grown. A 40 ps step
-ceiling in the testmode bench in place of 20 ps was measured on commit c4ad6af: 636 to 693 s of user
-time a corner against 941 s at typ, but the VCO's period moved by up to 0.1%, the expected count with
-it, and the count at fast from 51 to 52, so it was not adopted.
+The clean-clone run of commit 5804447 took 48.4 minutes on 8 cores and 292 core-minutes of
+user time (`/usr/bin/time bash .ci/run`): 29.6 minutes of rows and 17.5 of planted faults in
+the project's configuration, and about 1 minute for the build, the tests and the three block
+configurations. The record before the fast-lock mode was about 140 core-minutes, and the clean-clone
+run of commit c4ad6af took 42.6 minutes and 250 core-minutes. The growth since is the trim bench
+(about 2 minutes a corner); before it, the pll bench's second enable instant (three more runs of about
+10 minutes each), the model bench's sweep of 16 instants and its release deck, and the release bench
+with its planted fault. The rows are limited by the pll and testmode benches (about 10 and 15 to 20
+minutes a corner), and the faults by the model and precharge benches of two faults, whose three
+corners run in waves. The pll run keeps its 1.8 us, because ending it at 1.4 to 1.6 us moved tie_pp
+by 20 ps at fast through the settled phase. CI is therefore over its 30-minute aim, and its CPU time
+has grown; nothing was cut in this landing. A 40 ps step ceiling in the testmode bench in place of
+20 ps was measured on commit c4ad6af: 636 to 693 s of user time a corner against 941 s at typ, but the
+VCO's period moved by up to 0.1%, the expected count with it, and the count at fast from 51 to 52, so
+it was not adopted.
 
 ![Locking at the typical corner with FASTLOCK high, transistors and loop model](doc/lock_typ.png)
 

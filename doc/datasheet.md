@@ -395,6 +395,11 @@ PASS with zero DRC errors, an LVS match and its row met. Every block has its sub
 
 | Run | What it gave |
 |---|---|
+| `bash .ci/run` in a fresh clone of commit 5804447, empty HOME, 8 cores | exit 0 in 48.4 minutes and 292 core-minutes: the block configurations SIGNOFF PASS, the project's SIGNOFF OPEN on the pending rows only, six planted faults caught, 175 pytest tests passed; the same figures as the run of commit c4ad6af for every row it shares, and the trim rows |
+| `bash .ci/run` in a fresh clone of commit b2bb4de, empty HOME, 8 cores, beside other simulations | exit 0 in 56.5 minutes: the same verdicts, the trim rows added (missed at slow, pending) |
+| `bash .ci/run` in a fresh clone of commit 19ed562 (the held-bias ring merged), empty HOME, 8 cores | stopped during its planted faults, once the project's rows had missed model_tie_worst with 151.0 ps at fast, so the ring was taken back out (commit 5804447, doc/failures/vco-held_bias_charge.md) |
+| `signoff sim signoff/thistle_lock.toml trim --corner CORNER` on the files of the landing, typ, slow and fast | the trim table |
+| `make crossings` on the files of commit b97f254 | SIGNOFF FAIL: tie_pp 198.3 ps at ff_cold_bcs, the release bench void at ff_wcs (doc/crossings.md) |
 | `bash .ci/run` in a fresh clone of commit c4ad6af, empty HOME, 8 cores | exit 0 in 42.6 minutes: the block configurations SIGNOFF PASS, the project's SIGNOFF OPEN on the pending rows only, six planted faults caught, 174 pytest tests passed. Source of the electrical table (but its Crossings column), the fast-lock table's pll, model and precharge rows, and the README's results |
 | `bash .ci/run` in a fresh clone of commit 160fbd3, empty HOME, 8 cores | exit 0 in 41.4 minutes: the four configurations SIGNOFF PASS, every row and the goal met, five planted faults caught, 140 pytest tests passed. the circuit before the precharge's new current and the VCO's run gate; source of the two curve plots and of the lock plot's model trace |
 | `signoff sim signoff/thistle_lock.toml model --corner CORNER` on the files of commit 160fbd3, typ, slow and fast | the loop model tables and sweeps (the same figures as the CI run's model bench) |
@@ -404,7 +409,7 @@ PASS with zero DRC errors, an LVS match and its row met. Every block has its sub
 | `make sim CORNER=typ FASTLOCK=0` on the files of commit 1486f9b | version 1's lock time at typ before the VCO's run gate (1069 ns) |
 | `make compare-doubler` on the files of commit 1486f9b (transistors), model run on commit 160fbd3 | the comparison without the doubler and the lock plot |
 | `make mode-change` on the files of commit 1486f9b | SIGNOFF PASS, the mode-change table |
-| `make crossings` on the files of commit 1486f9b | SIGNOFF PASS, the Crossings column (doc/crossings.md) |
+| `make crossings` on the files of commit 1486f9b | SIGNOFF PASS, the Crossings column (doc/crossings.md, the earlier run) |
 | `make layout` on the files of commit f15edf0 | the three block configurations SIGNOFF PASS, the layout table; the layout is unchanged since, and the CI run gave the same block figures |
 
 Commits 1486f9b and 160fbd3 hold the same circuit, benches and logic; 160fbd3 changed the loop model,
