@@ -276,8 +276,8 @@ def mean_plusargs(mean, corner, fraction, reference):
         current = trim_current(reference, mean.trim_k, mean.trim_kvco)
         options.update(model_bench.trim_plusargs(mean.trim, current, mean.trim_k, mean.trim_band_pct,
                                                  mean.trim_passes, mean.trim_skip))
-        if mean.pass_falls:
-            options.update(pass_falls=mean.pass_falls, arm_edges=mean.arm_edges)
+    options.update({name: value for name, value in (("pass_falls", mean.pass_falls), ("arm_edges", mean.arm_edges))
+                    if value})
     if mean.damping:
         options.update(gear_k=mean.damping[0], gear_r1=mean.damping[1], gear_end=0 if mean.damping_held else 1)
     return options

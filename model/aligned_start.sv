@@ -78,8 +78,8 @@ module aligned_start #(
     always @(posedge en)
         if (gated) hold_all();
 
-    // The controller arms the first release at the fourth REF rise after DONE: two synchroniser
-    // flops, its own, then a cycle with the ring still held.
+    // A controller that synchronises DONE arms the first release ARM_EDGES REF rises after it (four
+    // for two synchroniser flops, its own, then a cycle with the ring still held).
     always @(negedge hold) begin : first_release
         if (gated && en) begin
             repeat (arm_edges) @(posedge ref_in);
