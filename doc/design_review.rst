@@ -319,7 +319,8 @@ first period keeps it out of the top level too. R7 to R10 come from the review o
        approach into the band depends on where DIV stands at the PFD's release, the second instant
        shows 129.2 to 140.8 ps, and the model's sweep has instants over 150 ps. make crossings on the
        present start found the same fast-dynamics case at a crossing: 198.3 ps at ff_cold_bcs, where
-       the precharge leaves the VCO at 0.91 of 125 MHz (row pending).
+       the precharge leaves the VCO at 0.91 of 125 MHz (row pending). At some other instants tie_pp
+       fails 150 ps at fast and at the crossing hot_low (row tie_pp_enable_instants pending).
      - pll bench at 50 and 66 ns at every corner (rows *_second_instant); model bench at every corner;
        make crossings (doc/crossings.md).
    * - R7

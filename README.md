@@ -34,8 +34,8 @@ replica of the VCO's offset before the PFD is released, so the loop no longer sl
 it locks in 444.6 ns at typ, against 1052.6 ns with FASTLOCK low (doc/fast_lock.md, doc/datasheet.md).
 The pll bench runs at two enable instants, EN at 50 ns and 16 ns later, and every pll row of the
 specification holds at both; the project's 600 ns budget is missed at slow. The specification's tie_pp
-is not shown to hold at every enable instant: at both instants the phase enters the 150 ps band on the
-loop's slow tail, tie_pp sits 9 to 21 ps under 150 ps, and at fast
+fails at some enable instants, at fast and at the crossing hot_low among them: at both instants the
+phase enters the 150 ps band on the loop's slow tail, tie_pp sits 9 to 21 ps under 150 ps, and at fast
 the edge before the lock edge lies 150.00 ps from the settled phase, so a change of the settled phase
 by a fraction of a ps would read 152 ps. The loop model's sweep of 16 instants gives at most 149.5 ps. At the crossings (`make crossings` on
 commit b97f254, outside CI) the specification's tie_pp is missed at ff_cold_bcs with 198.3 ps: there
@@ -60,7 +60,7 @@ Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
 |---|---|---|---|---|---|---|
 | Output frequency error after lock (locks_typ, locks) | at most 0.1% | 0.028% | 0.028% | 0.026% | extracted core | met |
 | Lock time, FASTLOCK high (lock_time) | at most 2000 ns | 444.6 ns | 684.6 ns | 428.5 ns | extracted core | met |
-| Peak-to-peak TIE after lock, 20 mV ripple on VDDD (tie_pp) | at most 150 ps | 141.4 ps | 136.9 ps | 132.4 ps | extracted core | met, 8.6 ps to spare at typ, but on the slow tail (see above) |
+| Peak-to-peak TIE after lock, 20 mV ripple on VDDD (tie_pp) | at most 150 ps | 141.4 ps | 136.9 ps | 132.4 ps | extracted core | met at the bench's two instants, fails at some others (see above), pending |
 | VCO at VCTL 0.35 V (vco_low) | at most 100 MHz | 17.6 MHz | 31.7 MHz | 20.1 MHz | schematic (IBVCO from the extracted pump) | met |
 | VCO at VCTL 0.75 V (vco_high) | at least 150 MHz | 295.8 MHz | 240.7 MHz | 282.9 MHz | schematic (IBVCO from the extracted pump) | met |
 | Static phase offset, worst of 0.35, 0.55, 0.75 V (phase_offset) | at most 150 ps | 17.3 ps | 22.1 ps | 24.2 ps | extracted core | met |

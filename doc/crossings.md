@@ -33,6 +33,8 @@ period at ff_wcs. It took 39 minutes beside two other runs.
 | Test gate on-resistance, Ohm (at most 1000) | 214 | 200 | 581 | 198 | 581 | 123 | 200 | 220 |
 | Test gate off leakage, nA (at most 1) | 0.025 | 0.006 | 0.003 | 0.37 | 0.003 | 0.53 | 0.31 | 0.047 |
 
+At other enable instants tie_pp fails at hot_low too.
+
 At ff_cold_bcs the loop is on its fast dynamics, as the third review found at other enable instants at
 typ: the precharge leaves the VCO near 125 MHz (113.6 MHz, fraction 0.91), the first pulses close most
 of the error, the phase enters the band from above with v of 49 ps and the lock comes at 188 ns, and

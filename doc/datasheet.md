@@ -6,7 +6,7 @@ edge, so the PFD compares at 62.5 MHz against the VCO divided by two. The loop c
 6 MHz with about 44 degrees of phase margin at typical (hand calculation with the PFD's half-period
 sampling delay). With FASTLOCK high it precharges the loop filter at every rise of EN and locks in
 445 ns at typical (685 ns at the slow corner) at the two enable instants that CI runs, where its TIE
-meets 150 ps by a few ps; at other enable instants the TIE is not shown to hold (Fast lock). With
+meets 150 ps by a few ps; at some other enable instants the TIE fails 150 ps (Fast lock). With
 FASTLOCK low it closes from a discharged filter in about 1.1 us. The doubler, PFD and divider sit on
 the digital rail VDDD, and the pump, VCO and test gate on the analog rail VDDA. A test sequencer
 (rtl/tm_seq.sv) lets a production tester open the loop, force the control voltage and count the VCO.
@@ -162,7 +162,8 @@ the charge).
 
 The figures at both instants hold there only: tie_pp sits a few ps under 150 ps because the phase
 enters the band on the loop's slow tail, and at fast the edge before the lock edge lies 150.00 ps from
-the settled phase. The specification's tie_pp is therefore not shown to hold at every enable instant.
+the settled phase. The specification's tie_pp therefore fails at some enable instants, at fast and at
+the crossing hot_low among them.
 The lock misses the project's 600 ns budget at slow. The precharge leaves the VCO at 0.76 to 0.84 of 125
 MHz, and with 300 uA the charge takes 77 to 131 ns instead of 152 to 242 ns, but the longer
 acquisition from the lower start takes most of that back, and the lock at typ is 444.6 ns against 341
