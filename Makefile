@@ -110,11 +110,12 @@ mode-change: all
 	signoff run signoff/runs/mode_change.toml
 
 # The aligned start's means on the loop model, from the model bench at three corners, run once by
-# hand, never by CI. Every corner's bench runs first, then the study's sweep of EN instants.
+# hand, never by CI. Every corner's bench runs first, with the release deck that CI leaves out,
+# then the study's sweep of EN instants.
 STUDY := build/aligned-study
 aligned-study: all
 	@set -e; for corner in typ slow fast; do \
-	  signoff sim signoff/thistle_lock.toml model --corner $$corner --out $(STUDY)/model-$$corner; \
+	  signoff sim signoff/thistle_lock.toml model --corner $$corner --at release=1 --out $(STUDY)/model-$$corner; \
 	done
 	$(PYTHON) -m measure.fast_lock_study $(STUDY)/model-typ $(STUDY)/model-slow $(STUDY)/model-fast \
 	    --work $(STUDY)/work --tables aligned --means start,aligned,trim,damping,period,own,passes \

@@ -60,7 +60,8 @@ set filetype=binary
 * XSPICE cuts trtol to 1 when the sequencer's A devices are present, which slows the run;
 * we keep the default truncation tolerance that the analog-only benches have.
 set xtrtol=7
-tran 20p 2.6u
+* DONE rises at 2.357 us at every corner (TM_EN, then 32 + 32 REF cycles and the count's read-back).
+tran 20p 2.45u
 let done = v(done_d)
 let pass = v(pass_d)
 let count0 = v(count0_d)

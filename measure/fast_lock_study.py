@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -32,6 +33,11 @@ LOCK_ROW_NS = 600.0
 LOCK_AIM_TYP_NS = 300.0
 
 
+def corner_name(folder):
+    """The corner of a model bench folder, less the suffix of make aligned-study's --at release=1."""
+    return re.sub(r"_release_[^_]+$", "", Path(folder).name)
+
+
 def corner_folder(run):
     """The model bench's folder of one corner inside a signoff run folder."""
     found = sorted(Path(run).glob("spec/model/*/loop_params.svh"))
@@ -43,7 +49,7 @@ def corner_folder(run):
 class Corner:
     def __init__(self, run, work, current=None, kick=True):
         source = corner_folder(run)
-        self.name = source.name
+        self.name = corner_name(source)
         self.source = source
         self.folder = Path(work) / self.name
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -535,7 +541,7 @@ def main():
     releases = {}
     for run in args.release:
         folder = corner_folder(run)
-        releases[folder.name] = model_bench.read_release(folder / "release.txt")
+        releases[corner_name(folder)] = model_bench.read_release(folder / "release.txt")
     for corner in corners:
         corner.release = releases.get(corner.name)
     tables = {"margins": lambda: margins(corners), "plateau": lambda: plateau(corners),

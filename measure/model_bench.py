@@ -951,10 +951,13 @@ def main():
             raise MeasureError(f"the netlist has no {cell} cell, so {what} has no block simulation")
 
     # The VCO and release decks, and the filter and precharge decks, run beside the pump's, one
-    # ngspice thread each. The release deck holds VCTL at the VCO table's lock voltage.
+    # ngspice thread each. The release deck holds VCTL at the VCO table's lock voltage. Only the
+    # aligned start's study reads it, so it runs only when that asks (--at release=1).
+    with_release = float(os.environ.get("SIGNOFF_RELEASE", "0")) > 0.5
+
     def vco_and_release():
         vco_values = bench.vco()
-        return vco_values, bench.release(kvco_at(vco_values[0])[1])
+        return vco_values, bench.release(kvco_at(vco_values[0])[1]) if with_release else None
 
     def filter_and_precharge():
         filter_values = bench.filter()
@@ -969,7 +972,8 @@ def main():
     kick = bench.kick(vco_table)
 
     (folder / "precharge.txt").write_text("".join(f"{name} {precharge[name]:.6g}\n" for name in PRECHARGE_KEYS))
-    (folder / "release.txt").write_text(f"e0_ns {release['e0_ns']:.6g}\nring_short_ns {release['ring_short_ns']:.6g}\n")
+    if release is not None:
+        (folder / "release.txt").write_text(f"e0_ns {release['e0_ns']:.6g}\nring_short_ns {release['ring_short_ns']:.6g}\n")
     (folder / "pump.table").write_text("".join(f"{v:.4f} {a:.6e} {b:.6e} {q:.6e}\n" for v, a, b, q in pump_table))
     (folder / "vco.table").write_text("".join(f"{v:.4f} {f:.6e}\n" for v, f in vco_table))
     (folder / "kick.table").write_text("".join(f"{t:.1f} {v:.6e}\n" for t, v in kick))
@@ -1006,9 +1010,10 @@ def main():
         "div_start": precharge["div_start"],
     })
     values["pre_done_ns"] = precharge["release_ns"]
-    values["release_e0_ps"] = release["e0_ns"] * 1e3
-    values["release_short_ps"] = release["ring_short_ns"] * 1e3
-    values["release_pfd_lead_ns"] = release["pfd_lead_ns"]
+    if release is not None:
+        values["release_e0_ps"] = release["e0_ns"] * 1e3
+        values["release_short_ps"] = release["ring_short_ns"] * 1e3
+        values["release_pfd_lead_ns"] = release["pfd_lead_ns"]
     for name, value in values.items():
         print(post.figure_line(name, value))
     print("source: model")

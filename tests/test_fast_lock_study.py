@@ -24,6 +24,13 @@ def test_summary_of_no_runs_fails():
         fast_lock_study.summary([])
 
 
+def test_corner_name_drops_the_release_suffix_only():
+    assert fast_lock_study.corner_name("build/study/spec/model/slow_release_1.0") == "slow"
+    assert fast_lock_study.corner_name("spec/model/ff_cold_bcs_release_1.0") == "ff_cold_bcs"
+    assert fast_lock_study.corner_name("spec/model/ff_cold_bcs") == "ff_cold_bcs"
+    assert fast_lock_study.corner_name("spec/model/slow_en_at_66n") == "slow_en_at_66n"
+
+
 def test_corner_folder(tmp_path):
     folder = tmp_path / "run" / "spec" / "model" / "typ"
     folder.mkdir(parents=True)

@@ -675,7 +675,8 @@ While the study ran, the model bench's lock case and its sweeps ran with the ali
 precharge, then the release with e0 and the first period's shortfall from the bench's own release deck
 at the corner. The table below is that run. The aligned start has not joined the top level (see "On
 transistors" below), so the model bench now runs its lock case and sweeps as the top level is wired,
-with the version 2 start, and keeps the release deck's figures for the study. The loop without the
+with the version 2 start. Its release deck now runs only for the study (`make aligned-study` passes
+`--at release=1`), and CI's runs leave it out. The loop without the
 doubler has no retimer and starts as version 2 did in both. The figures that the aligned runs added
 or changed:
 
@@ -684,7 +685,7 @@ or changed:
 | lock_ns, tie_pp_ps, lock_step_ps | lock case at the pll bench's EN instant |
 | lock_worst_ns, tie_worst_ps, tie_over_150 | worst lock and tie_pp over 16 EN instants 2 ns apart, and how many of the 16 pass 150 ps |
 | lock_offsets_worst_ns, lock_spread_pct, tie_fail_pct | the same 16 with V_PRE -20 and +20 mV at eight of the instants: worst lock, spread of lock against lock_ns, share of the 32 runs over 150 ps |
-| release_e0_ps, release_short_ps, release_pfd_lead_ns | the release deck: e0, the first DIV period's shortfall against the steady one, and the PFD's release ahead of edge N |
+| release_e0_ps, release_short_ps, release_pfd_lead_ns | the release deck (with `--at release=1` only): e0, the first DIV period's shortfall against the steady one, and the PFD's release ahead of edge N |
 | release_error_pct, release_model_e0_ps | the lock case at the release into the closed loop: the VCO's frequency error, and e0 as the model's PFD sees it |
 
 | Figure | typ | slow | fast |
