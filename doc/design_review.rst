@@ -351,6 +351,7 @@ first period keeps it out of the top level too. R7 to R10 come from the review o
      - The landing's CI ran 38.6 minutes against the specification's 30.
      - degrades the CI budget
      - The new bench is short and the wide runs are make targets (AS-5). The pll run keeps its 1.8 us:
-       ending it at 1.4 to 1.6 us moved tie_pp by 20 ps at one corner through the settled phase. Still
-       open: the time and its causes are in the README.
+       ending it at 1.4 to 1.6 us moved tie_pp by 20 ps at one corner through the settled phase. The
+       model bench's release deck runs only for the study, and the testmode run ends after DONE. Still
+       open: 88.1 minutes on a slower machine, with its causes in the README (pending row ci_time).
      - .ci/run timed in a clean clone (README, "CI time").

@@ -51,7 +51,8 @@ The figures come from `bash .ci/run` in a fresh clone of commit 5804447 (docs si
 HOME and nothing beside the clone: the three block configurations ended in SIGNOFF PASS and the
 project's in SIGNOFF OPEN, on the rows in signoff/pending only. 175 pytest tests passed, the rules
 script found no violation, and the six planted faults were caught. It took 48.4 minutes on 8 cores,
-over the 30 minutes that CI aims at (see "CI time" below). The circuit's cells are those of commit
+over the 30 minutes that CI aims at (see "CI time" below). The clean-clone run of commit e454e0d, on a
+slower machine, ended the same way with the same figures in 88.1 minutes. The circuit's cells are those of commit
 b2bb4de, whose own clean-clone run also ended with exit 0 (56.5 minutes, beside other simulations).
 Corners: typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V,
 -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives).
@@ -151,21 +152,39 @@ the corners and crossings, the loop model's comparison and sweeps, the mode-chan
 
 ### CI time
 
-The clean-clone run of commit 5804447 took 48.4 minutes on 8 cores and 292 core-minutes of
-user time (`/usr/bin/time bash .ci/run`): 29.6 minutes of rows and 17.5 of planted faults in
-the project's configuration, and about 1 minute for the build, the tests and the three block
-configurations. The record before the fast-lock mode was about 140 core-minutes, and the clean-clone
-run of commit c4ad6af took 42.6 minutes and 250 core-minutes. The growth since is the trim bench
-(about 2 minutes a corner); before it, the pll bench's second enable instant (three more runs of about
-10 minutes each), the model bench's sweep of 16 instants and its release deck, and the release bench
-with its planted fault. The rows are limited by the pll and testmode benches (about 10 and 15 to 20
-minutes a corner), and the faults by the model and precharge benches of two faults, whose three
-corners run in waves. The pll run keeps its 1.8 us, because ending it at 1.4 to 1.6 us moved tie_pp
-by 20 ps at fast through the settled phase. CI is therefore over its 30-minute aim, and its CPU time
-has grown; nothing was cut in this landing. A 40 ps step ceiling in the testmode bench in place of
-20 ps was measured on commit c4ad6af: 636 to 693 s of user time a corner against 941 s at typ, but the
-VCO's period moved by up to 0.1%, the expected count with it, and the count at fast from 51 to 52, so
-it was not adopted.
+The clean-clone run of commit e454e0d took 88.1 minutes on 8 cores and 533 core-minutes of user time
+(`/usr/bin/time bash .ci/run`): 52.0 minutes of rows and 33.8 of planted faults in the project's
+configuration, and about 2.3 minutes for the build, the tests and the three block configurations.
+Its machine (2.0 GHz) runs the benches at about half the speed of the one behind the records below.
+A pll run took 19 to 28 minutes a corner with every core busy, against about 10 before, and a
+testmode run 34 to 36 (21.2 alone on the idle machine, 40 to 42 in the run of commit cf85a67). With
+the former 30-minute time-out the testmode bench gave no value at any corner (clean-clone run of
+commit d226593, exit 2 after 89.1 minutes), so the long benches' time-outs are now 1.4 to 2 times their
+longest run with every core busy: testmode 60, pll 45, model 40 and precharge 45 minutes. The run of
+commit cf85a67 with those time-outs took 105.6 minutes, its planted faults beside other simulations.
+Two cuts followed. The model bench's release deck runs only for `make aligned-study` (about 210 s of
+a 1061 s model run at typ in the run of commit cf85a67), and the testmode run ends at 2.45 us, 93 ns
+after DONE, instead of 2.6 us. The project's own rows start with the longest benches, because
+signoff starts the runs in the order of the rows.
+
+In the run of commit e454e0d signoff ran the planted faults side by side and the three corners of
+each fault one after another, so the faults took as long as the precharge fault's three precharge
+runs (about 34 minutes). The rows are limited by the pll, testmode and model benches.
+
+On the earlier machine the clean-clone run of commit 5804447 took 48.4 minutes and 292 core-minutes,
+that of commit c4ad6af 42.6 minutes and 250, and the record before the fast-lock mode was about 140
+core-minutes. The growth since is the trim bench (about 2 minutes a corner); before it, the pll bench's
+second enable instant (three more runs), the model bench's sweep of 16 instants, and the release bench
+with its planted fault. The pll run keeps its 1.8 us, because ending it at 1.4 to 1.6 us moved tie_pp
+by 20 ps at fast through the settled phase. CI is therefore over its 30-minute aim (signoff/pending,
+ci_time).
+
+Step ceilings tried in the testmode bench and not adopted: 40 ps on commit c4ad6af (636 to 693 s of
+user time a corner against 941 s at typ, but the VCO's period moved by up to 0.1%, the expected count
+with it, and the count at fast from 51 to 52), and 50 and 100 ps at typ on commit d226593 (20.2 and
+17.2 minutes against 21.2, the expected count 63.07 and 62.86 against 63.16), so the run is held by
+the circuit's own edges rather than by the ceiling. reltol 1e-3 in the testmode run and KLU in the pll
+run stopped with a time step too small.
 
 ![Locking at the typical corner with FASTLOCK high, transistors and loop model](doc/lock_typ.png)
 

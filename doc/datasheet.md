@@ -396,6 +396,9 @@ PASS with zero DRC errors, an LVS match and its row met. Every block has its sub
 
 | Run | What it gave |
 |---|---|
+| `bash .ci/run` in a fresh clone of commit e454e0d, empty HOME, 8 cores | exit 0 in 88.1 minutes and 533 core-minutes: the block configurations SIGNOFF PASS, the project's SIGNOFF OPEN on the pending rows only, six planted faults caught, 176 pytest tests passed; every row's figure as in the run of commit d226593, and the testmode counts of the electrical table |
+| `bash .ci/run` in a fresh clone of commit cf85a67, empty HOME, 8 cores, its planted faults beside other simulations | exit 0 in 105.6 minutes: the same verdicts and figures, 175 pytest tests passed |
+| `bash .ci/run` in a fresh clone of commit d226593, empty HOME, 8 cores | exit 2 after 89.1 minutes: the testmode bench gave no value at any corner within its 30-minute time-out; every other row as in the run of commit 5804447 |
 | `bash .ci/run` in a fresh clone of commit 5804447, empty HOME, 8 cores | exit 0 in 48.4 minutes and 292 core-minutes: the block configurations SIGNOFF PASS, the project's SIGNOFF OPEN on the pending rows only, six planted faults caught, 175 pytest tests passed; the same figures as the run of commit c4ad6af for every row it shares, and the trim rows |
 | `bash .ci/run` in a fresh clone of commit b2bb4de, empty HOME, 8 cores, beside other simulations | exit 0 in 56.5 minutes: the same verdicts, the trim rows added (missed at slow, pending) |
 | `bash .ci/run` in a fresh clone of commit 19ed562 (the held-bias ring merged), empty HOME, 8 cores | stopped during its planted faults, once the project's rows had missed model_tie_worst with 151.0 ps at fast, so the ring was taken back out (commit 5804447, doc/failures/vco-held_bias_charge.md) |

@@ -676,9 +676,8 @@ precharge, then the release with e0 and the first period's shortfall from the be
 at the corner. The table below is that run. The aligned start has not joined the top level (see "On
 transistors" below), so the model bench now runs its lock case and sweeps as the top level is wired,
 with the version 2 start. Its release deck now runs only for the study (`make aligned-study` passes
-`--at release=1`), and CI's runs leave it out. The loop without the
-doubler has no retimer and starts as version 2 did in both. The figures that the aligned runs added
-or changed:
+`--at release=1`), and CI's runs leave it out. The loop without the doubler has no retimer and starts
+as version 2 did in both. The figures that the aligned runs added or changed:
 
 | Figure | Meaning |
 |---|---|
